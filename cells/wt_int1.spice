@@ -1,0 +1,35 @@
+* first integrator: input cell, dac cell, folded return, cm loop, ota and C1
+.subckt wt_int1 inp inn dacp dacn x1p x1n vocm vc1 vc2 vsum vtop vgc vbn ibo ibc vdd vss
+* INPUT AND DAC CELLS, the dac cell is two units on swapped lines
+xin da db inp inn vc1 vc2 vss wt_quad w=16 l=8
+xd1 da db dacn dacp vc1 vc2 vss wt_quad w=16 l=8
+xd2 da db dacn dacp vc1 vc2 vss wt_quad w=16 l=8
+
+* RETURN PATH, crossed so that x1 rises with the input
+* top sources sized from the replica: 534 uA of quad current a side plus 100 uA through the cascodes
+xf da db s1n s1p vtop vgc vdd vss wt_fold wt=537 wc=91
+xcm s1p s1n vsum vbn ibc vdd vss wt_cmloop s=3.3
+
+* INTEGRATOR
+xota s1p s1n x1p x1n vocm ibo vdd vss wt_ota
+* C1 = G1/(2 pi f_u1) = 13.6 pF a side
+xc1p0 x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1p1 x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1p2 x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1p3 x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1p4 x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1p5 x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1p6 x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1p7 x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1n0 x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1n1 x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1n2 x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1n3 x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1n4 x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1n5 x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1n6 x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1n7 x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+* summing-node wiring, about 40 um of metal 2 a side
+xcws1p s1p vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcws1n s1n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+.ends

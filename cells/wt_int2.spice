@@ -1,0 +1,20 @@
+* second integrator: two units from x1, two on the dac, C2
+.subckt wt_int2 x1p x1n dacp dacn x2p x2n vocm vc1 vc2 vsum vtop vgc vbn ibo ibc vdd vss
+* INPUT AND DAC CELLS, units at one eighth of int1
+xa1 da db x1p x1n vc1 vc2 vss wt_quad w=2 l=8
+xa2 da db x1p x1n vc1 vc2 vss wt_quad w=2 l=8
+xd1 da db dacn dacp vc1 vc2 vss wt_quad w=2 l=8
+xd2 da db dacn dacp vc1 vc2 vss wt_quad w=2 l=8
+
+* RETURN PATH, 88 uA of quad current a side plus 20 uA through the cascodes
+xf da db s2n s2p vtop vgc vdd vss wt_fold wt=92 wc=18
+xcm s2p s2n vsum vbn ibc vdd vss wt_cmloop s=0.7
+
+* INTEGRATOR, b1 = 0.75 from x1 and b2 = 0.375 from the dac
+xota s2p s2n x2p x2n vocm ibo vdd vss wt_ota
+* C2 = 1.0 pF a side
+xc2p x2p s2n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc2n x2n s2p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcws2p s2p vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcws2n s2n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+.ends
