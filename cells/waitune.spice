@@ -7,7 +7,7 @@ xvc2 vc2ref vc2 ib3 vdd vss wt_vcbuf
 xtune vrefp vrefn vc1 vc2 phi1 phi2 vsum vc2ref vtop vgc vbn ib9 ib6 ib7 ib8 vdd vss wt_tune
 
 * LOOP FILTER
-xint1 inp inn d1p d1n x1p x1n vcm vc1 vc2 vsum vtop vgc vbn ib0 ib4 vdd vss wt_int1
+xint1 inp inn d1p d1n x1p x1n s1p s1n vcm vc1 vc2 vsum vtop vgc vbn ib0 ib4 vdd vss wt_int1
 xint2 x1p x1n d2p d2n x2p x2n vcm2 vc1 vc2 vsum vtop vgc vbn ib1 ib5 vdd vss wt_int2
 
 * QUANTISER AND DAC

@@ -1,5 +1,5 @@
-* summing-node common-mode loop: base sinks plus a trimmed pair
-.subckt wt_cmloop sp sn vsum vbn ib vdd vss s=1
+* summing-node common-mode loop: sense on sp, sn; base and trimmed sinks on op, on
+.subckt wt_cmloop sp sn op on vsum vbn ib vdd vss s=1
 * bias, ib 5 uA
 xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w={4*s} l=2 ad={4*s*0.29} as={4*s*0.29} pd={8*s+0.58} ps={8*s+0.58}
@@ -16,10 +16,10 @@ xmp3 vtrim d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w={2*s} l=1 ad={2*s*0.29} as={
 xmn3 vtrim vtrim vss vss sky130_fd_pr__nfet_01v8 w={1*s} l=1 ad={1*s*0.29} as={1*s*0.29} pd={2*s+0.58} ps={2*s+0.58}
 
 * trim sinks, 4x the sensed half current
-xmka sp vtrim vss vss sky130_fd_pr__nfet_01v8 w={4*s} l=1 ad={4*s*0.29} as={4*s*0.29} pd={8*s+0.58} ps={8*s+0.58}
-xmkb sn vtrim vss vss sky130_fd_pr__nfet_01v8 w={4*s} l=1 ad={4*s*0.29} as={4*s*0.29} pd={8*s+0.58} ps={8*s+0.58}
+xmka op vtrim vss vss sky130_fd_pr__nfet_01v8 w={4*s} l=1 ad={4*s*0.29} as={4*s*0.29} pd={8*s+0.58} ps={8*s+0.58}
+xmkb on vtrim vss vss sky130_fd_pr__nfet_01v8 w={4*s} l=1 ad={4*s*0.29} as={4*s*0.29} pd={8*s+0.58} ps={8*s+0.58}
 
 * base sinks, 10 uA a unit of scale s from the 5 uA diode
-xmsa sp vbn vss vss sky130_fd_pr__nfet_01v8 w={4*s} l=2 ad={4*s*0.29} as={4*s*0.29} pd={8*s+0.58} ps={8*s+0.58}
-xmsb sn vbn vss vss sky130_fd_pr__nfet_01v8 w={4*s} l=2 ad={4*s*0.29} as={4*s*0.29} pd={8*s+0.58} ps={8*s+0.58}
+xmsa op vbn vss vss sky130_fd_pr__nfet_01v8 w={4*s} l=2 ad={4*s*0.29} as={4*s*0.29} pd={8*s+0.58} ps={8*s+0.58}
+xmsb on vbn vss vss sky130_fd_pr__nfet_01v8 w={4*s} l=2 ad={4*s*0.29} as={4*s*0.29} pd={8*s+0.58} ps={8*s+0.58}
 .ends

@@ -1,5 +1,5 @@
 * first integrator: input cell, dac cell, folded return, cm loop, ota and C1
-.subckt wt_int1 inp inn dacp dacn x1p x1n vocm vc1 vc2 vsum vtop vgc vbn ibo ibc vdd vss
+.subckt wt_int1 inp inn dacp dacn x1p x1n s1p s1n vocm vc1 vc2 vsum vtop vgc vbn ibo ibc vdd vss
 * INPUT AND DAC CELLS, the dac cell is two units on swapped lines
 xin da db inp inn vc1 vc2 vss wt_quad w=16 l=8
 xd1 da db dacn dacp vc1 vc2 vss wt_quad w=16 l=8
@@ -8,7 +8,7 @@ xd2 da db dacn dacp vc1 vc2 vss wt_quad w=16 l=8
 * RETURN PATH, crossed so that x1 rises with the input
 * top sources sized from the replica: 534 uA of quad current a side plus 100 uA through the cascodes
 xf da db s1n s1p vtop vgc vdd vss wt_fold wt=537 wc=91
-xcm s1p s1n vsum vbn ibc vdd vss wt_cmloop s=3.3
+xcm s1p s1n s1p s1n vsum vbn ibc vdd vss wt_cmloop s=3.3
 
 * INTEGRATOR
 xota s1p s1n x1p x1n vocm ibo vdd vss wt_ota

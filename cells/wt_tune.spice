@@ -9,7 +9,7 @@ xmgs vgc ibg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 * REPLICA UNIT
 xq da db vrefp vrefn vc1 vc2 vss wt_quad w=16 l=8
 xf da db sp sn vtop vgc vdd vss wt_fold wt=192 wc=40
-xcm sp sn vsum vbn ibc vdd vss wt_cmloop s=1.5
+xcm sp sn sp sn vsum vbn ibc vdd vss wt_cmloop s=1.5
 
 * drain common-mode loop, sets vtop for every top source
 * symmetric mirrors so vtop can reach 0.2 V at ss_cold

@@ -1,0 +1,62 @@
+cm_loop: loop gain of the int1 summing-node common-mode loop, broken at the sense gates
+* The bench assembles int1 from its cells, as in the wt_int1 level, so that the sense
+* inputs of the cm loop can be lifted off the summing nodes.
+* BIAS AND CONTROL VOLTAGES
+vdd vdd 0 {vdd}
+vcm vcms 0 1.2
+rcm vcms vcm 1k
+vrp vrps 0 1.45
+rrp vrps vrefp 50
+vrn vrns 0 0.95
+rrn vrns vrefn 50
+xbias vc1ref vsum vcm2 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 vdd 0 wt_bias
+xvc1 vc1ref vc1 ib2 vdd 0 wt_vcbuf
+bvc2 vc2set 0 v = v(vc1ref) + 0.2
+xvc2 vc2set vc2 ib3 vdd 0 wt_vcbuf
+xtune vrefp vrefn vc1 vc2 0 0 vsum vc2ref vtop vgc vbn ib9 ib6 ib7 ib8 vdd 0 wt_tune
+rload1 ib1 0 100k
+rload5 ib5 0 100k
+
+* INT1, dac idle, x1 fed back by the bench for an operating point
+binp inps 0 v = v(vcm) - 0.5*(v(x1p) - v(x1n))
+binn inns 0 v = v(vcm) + 0.5*(v(x1p) - v(x1n))
+rip inps inp 100
+rin inns inn 100
+xin da db inp inn vc1 vc2 0 wt_quad w=16 l=8
+xd1 da db vcm vcm vc1 vc2 0 wt_quad w=16 l=8
+xd2 da db vcm vcm vc1 vc2 0 wt_quad w=16 l=8
+xf da db s1n s1p vtop vgc vdd 0 wt_fold wt=537 wc=91
+xcm kp kn s1p s1n vsum vbn ib4 vdd 0 wt_cmloop s=3.3
+xota s1p s1n x1p x1n vcm ib0 vdd 0 wt_ota
+xc1p x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=8
+xc1n x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=8
+xcwp s1p 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcwn s1n 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xl1 la lb x1p x1n vc1 vc2 0 wt_quad w=2 l=8
+xl2 la lb x1p x1n vc1 vc2 0 wt_quad w=2 l=8
+vla la 0 1.2
+vlb lb 0 1.2
+
+* BREAK, closed at DC through the inductors, common-mode test signal on the sense gates
+lbp s1p kp 1e9
+lbn s1n kn 1e9
+vinj inj 0 dc 0 ac 1
+cbp inj kp 1
+cbn inj kn 1
+
+.control
+set num_threads=1
+ac dec 40 10k 1g
+let t = -0.5*(v(s1p) + v(s1n))/v(inj)
+let mag = abs(t)
+let ph = 180/pi*cph(t)
+meas ac fc when mag=1 fall=1
+let t0 = 20*log10(mag[0])
+meas ac phc find ph at=fc
+let pm = 180 + phc
+let fcm = fc/1e6
+echo "t0_db = $&t0"
+echo "ugb_mhz = $&fcm"
+echo "pm_deg = $&pm"
+.endc
+.end

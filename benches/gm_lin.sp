@@ -1,0 +1,71 @@
+gm_lin: int1 input cell with its return path and VC buffers, summing nodes held at vsum
+* BIAS, CONTROL VOLTAGES AND REPLICA
+vdd vdd 0 {vdd}
+vcm vcms 0 1.2
+rcm vcms vcm 1k
+vrp vrps 0 1.45
+rrp vrps vrefp 50
+vrn vrns 0 0.95
+rrn vrns vrefn 50
+vp1 p1s 0 pulse(0 {vdd} 1n 100p 100p 12.425n 31.25n)
+rp1 p1s phi1 50
+vp2 p2s 0 pulse(0 {vdd} 16.625n 100p 100p 12.425n 31.25n)
+rp2 p2s phi2 50
+xbias vc1ref vsum vcm2 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 vdd 0 wt_bias
+xvc1 vc1ref vc1 ib2 vdd 0 wt_vcbuf
+xvc2 vc2drv vc2 ib3 vdd 0 wt_vcbuf
+xtune vrefp vrefn vc1 vc2 phi1 phi2 vsum vc2ref vtop vgc vbn ib9 ib6 ib7 ib8 vdd 0 wt_tune
+* the tuning loop drives the VC2 buffer first, then the sweep sets it
+.param track=1 dvc=0.2
+bdrv vc2drv 0 v = {track}*v(vc2ref) + (1-{track})*(v(vc1)+{dvc})
+rloads ib0 0 100k
+rloadt ib1 0 100k
+rload4 ib4 0 100k
+rload5 ib5 0 100k
+
+* INPUT CELL AND DAC CELL, dac lines static at the references
+vd dif 0 0
+einp inps vcm dif 0 0.5
+einn inns vcm dif 0 -0.5
+rip inps inp 100
+rin inns inn 100
+xin da db inp inn vc1 vc2 0 wt_quad w=16 l=8
+xd1 da db vrefn vrefp vc1 vc2 0 wt_quad w=16 l=8
+xd2 da db vrefn vrefp vc1 vc2 0 wt_quad w=16 l=8
+xf da db s1n s1p vtop vgc vdd 0 wt_fold wt=537 wc=91
+vsp s1p sump 0
+vsn s1n sumn 0
+bsump sump 0 v = v(vsum)
+bsumn sumn 0 v = v(vsum)
+
+.control
+set num_threads=1
+tran 1n 4u 0 1n
+meas tran vc2t avg v(vc2) from=3u to=4u
+meas tran vc1t avg v(vc1) from=3u to=4u
+let dvct = vc2t - vc1t
+let worst = 0
+let dvclo = 0.85*dvct
+let dvchi = 1.15*dvct
+alterparam track=0
+foreach k 0.85 1.0 1.15
+  let dv = $k*dvct
+  alterparam dvc = $&dv
+  reset
+  dc vd -0.52 0.52 0.01
+  let id = i(vsp) - i(vsn)
+  let g = deriv(id)
+  let g0 = g[52]
+  let err = 100*abs(g/g0 - 1)
+  let inner = err[2,102]
+  let e = vecmax(inner)
+  echo "sweep dvc = $&dv g0 = $&g0 error = $&e"
+  if e > worst
+    let worst = e
+  end
+end
+echo "error_pct = $&worst"
+echo "dvc_tuned_v = $&dvct"
+echo "g0_us = $&g0"
+.endc
+.end
