@@ -17,14 +17,17 @@ xtune vrefp vrefn vc1 vc2 0 0 vsum vc2ref vtop vgc vbn ib9 ib6 ib7 ib8 vdd 0 wt_
 rload1 ib1 0 100k
 rload5 ib5 0 100k
 
-* INT1, dac idle, x1 fed back by the bench for an operating point
+* INT1, dac resting on the references, x1 fed back by the bench for an operating point
+* Bench sources return the resting dac cell's G1 x 1 V, as in the noise bench.
 binp inps 0 v = v(vcm) - 0.5*(v(x1p) - v(x1n))
 binn inns 0 v = v(vcm) + 0.5*(v(x1p) - v(x1n))
 rip inps inp 100
 rin inns inn 100
 xin da db inp inn vc1 vc2 0 wt_quad w=16 l=8
-xd1 da db vcm vcm vc1 vc2 0 wt_quad w=16 l=8
-xd2 da db vcm vcm vc1 vc2 0 wt_quad w=16 l=8
+xd1 da db vrefn vrefp vc1 vc2 0 wt_quad w=16 l=8
+xd2 da db vrefn vrefp vc1 vc2 0 wt_quad w=16 l=8
+idacp s1n 0 47u
+idacn 0 s1p 47u
 xf da db s1n s1p vtop vgc vdd 0 wt_fold wt=537 wc=91
 xcm kp kn s1p s1n vsum vbn ib4 vdd 0 wt_cmloop s=3.3
 xota s1p s1n x1p x1n vcm ib0 vdd 0 wt_ota
@@ -37,17 +40,15 @@ xl2 la lb x1p x1n vc1 vc2 0 wt_quad w=2 l=8
 vla la 0 1.2
 vlb lb 0 1.2
 
-* BREAK, closed at DC through the inductors, common-mode test signal on the sense gates
-lbp s1p kp 1e9
-lbn s1n kn 1e9
+* BREAK, common-mode test signal in series with the sense gates
 vinj inj 0 dc 0 ac 1
-cbp inj kp 1
-cbn inj kn 1
+ekp kp inj s1p 0 1
+ekn kn inj s1n 0 1
 
 .control
 set num_threads=1
 ac dec 40 10k 1g
-let t = -0.5*(v(s1p) + v(s1n))/v(inj)
+let t = -(v(s1p) + v(s1n))/(v(kp) + v(kn))
 let mag = abs(t)
 let ph = 180/pi*cph(t)
 meas ac fc when mag=1 fall=1

@@ -23,15 +23,16 @@ rloadt ib1 0 100k
 rload4 ib4 0 100k
 rload5 ib5 0 100k
 
-* INPUT CELL AND DAC CELL, dac lines static at the references
+* INPUT CELL AND DAC CELL, dac lines idle at vcm
+* A resting dac cell would pull G1 x 1 V off one cascode, which the switching dac never does.
 vd dif 0 0
 einp inps vcm dif 0 0.5
 einn inns vcm dif 0 -0.5
 rip inps inp 100
 rin inns inn 100
 xin da db inp inn vc1 vc2 0 wt_quad w=16 l=8
-xd1 da db vrefn vrefp vc1 vc2 0 wt_quad w=16 l=8
-xd2 da db vrefn vrefp vc1 vc2 0 wt_quad w=16 l=8
+xd1 da db vcm vcm vc1 vc2 0 wt_quad w=16 l=8
+xd2 da db vcm vcm vc1 vc2 0 wt_quad w=16 l=8
 xf da db s1n s1p vtop vgc vdd 0 wt_fold wt=537 wc=91
 vsp s1p sump 0
 vsn s1n sumn 0
@@ -44,13 +45,13 @@ tran 1n 4u 0 1n
 meas tran vc2t avg v(vc2) from=3u to=4u
 meas tran vc1t avg v(vc1) from=3u to=4u
 let dvct = vc2t - vc1t
-let worst = 0
-let dvclo = 0.85*dvct
-let dvchi = 1.15*dvct
+set dvcs = $&dvct
+set worst = 0
 alterparam track=0
 foreach k 0.85 1.0 1.15
-  let dv = $k*dvct
-  alterparam dvc = $&dv
+  let dv = $k*$dvcs
+  set dvv = $&dv
+  alterparam dvc = $dvv
   reset
   dc vd -0.52 0.52 0.01
   let id = i(vsp) - i(vsn)
@@ -59,13 +60,12 @@ foreach k 0.85 1.0 1.15
   let err = 100*abs(g/g0 - 1)
   let inner = err[2,102]
   let e = vecmax(inner)
-  echo "sweep dvc = $&dv g0 = $&g0 error = $&e"
-  if e > worst
-    let worst = e
+  echo "sweep dvc = $dvv g0 = $&g0 error = $&e"
+  if e > $worst
+    set worst = $&e
   end
 end
-echo "error_pct = $&worst"
-echo "dvc_tuned_v = $&dvct"
-echo "g0_us = $&g0"
+echo "error_pct = $worst"
+echo "dvc_tuned_v = $dvcs"
 .endc
 .end

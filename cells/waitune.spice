@@ -14,7 +14,7 @@ xint2 x1p x1n d2p d2n x2p x2n vcm2 vc1 vc2 vsum vtop vgc vbn ib1 ib5 vdd vss wt_
 xcomp x2p x2n d2p d2n clk q qb vdd vss wt_comp
 xretime q clk dout doutb vdd vss wt_retime
 xsw1 dout doutb vrefp vrefn d1p d1n vdd vss wt_dacsw
-xsw2 dout doutb vrefp vrefn d2p d2n vdd vss wt_dacsw
+xsw2 dout doutb vrefp vrefn d2p d2n vdd vss wt_dacsw w=16
 
 * reference decoupling, 20 pF a line
 xcdvrefp0 vrefp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

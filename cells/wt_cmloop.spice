@@ -19,7 +19,7 @@ xmn3 vtrim vtrim vss vss sky130_fd_pr__nfet_01v8 w={1*s} l=1 ad={1*s*0.29} as={1
 xmka op vtrim vss vss sky130_fd_pr__nfet_01v8 w={4*s} l=1 ad={4*s*0.29} as={4*s*0.29} pd={8*s+0.58} ps={8*s+0.58}
 xmkb on vtrim vss vss sky130_fd_pr__nfet_01v8 w={4*s} l=1 ad={4*s*0.29} as={4*s*0.29} pd={8*s+0.58} ps={8*s+0.58}
 
-* base sinks, 10 uA a unit of scale s from the 5 uA diode
-xmsa op vbn vss vss sky130_fd_pr__nfet_01v8 w={4*s} l=2 ad={4*s*0.29} as={4*s*0.29} pd={8*s+0.58} ps={8*s+0.58}
-xmsb on vbn vss vss sky130_fd_pr__nfet_01v8 w={4*s} l=2 ad={4*s*0.29} as={4*s*0.29} pd={8*s+0.58} ps={8*s+0.58}
+* base sinks, 12 uA a unit of scale s from the 5 uA diode
+xmsa op vbn vss vss sky130_fd_pr__nfet_01v8 w={4.8*s} l=2 ad={4.8*s*0.29} as={4.8*s*0.29} pd={9.6*s+0.58} ps={9.6*s+0.58}
+xmsb on vbn vss vss sky130_fd_pr__nfet_01v8 w={4.8*s} l=2 ad={4.8*s*0.29} as={4.8*s*0.29} pd={9.6*s+0.58} ps={9.6*s+0.58}
 .ends

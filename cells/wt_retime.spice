@@ -1,0 +1,28 @@
+* wt_retime: falling-edge retiming flop with matched complementary drivers
+.subckt wt_retime d clk q qb vdd vss wp=48 wn=24
+
+* FLOP ON THE FALLING EDGE
+xck clk vss vss vdd vdd clkn sky130_fd_sc_hd__clkinv_1
+xff clkn d vss vss vdd vdd qf qfn sky130_fd_sc_hd__dfxbp_1
+
+* EDGE ALIGNMENT
+* The flop's Q_N lags Q by one inverter. The weak cross-coupled pair pulls the
+* two split nodes through together, so q and qb cross within about 30 ps.
+xsa qf vss vss vdd vdd na sky130_fd_sc_hd__inv_2
+xsb qfn vss vss vdd vdd nb sky130_fd_sc_hd__inv_2
+xka na vss vss vdd vdd nb sky130_fd_sc_hd__inv_1
+xkb nb vss vss vdd vdd na sky130_fd_sc_hd__inv_1
+
+* PREDRIVERS
+* fanout about 8 into the line drivers
+xpa na vss vss vdd vdd pa sky130_fd_sc_hd__inv_8
+xpb nb vss vss vdd vdd pb sky130_fd_sc_hd__inv_8
+
+* LINE DRIVERS
+* About 1 pF a line (gates of two w=100 wt_dacsw, one w=16 and the wire). Sized
+* for the 1 ns settling at ss_cold, including the flop.
+xpq qb pa vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=8 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xnq qb pa vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=4 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xpr q pb vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=8 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xnr q pb vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=4 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends wt_retime
