@@ -6,10 +6,19 @@ xrat vdd vat vss sky130_fd_pr__res_high_po w=0.35 l=108 $ 0.55 V below vdd at 5 
 xmgc vgc vgc vat vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode replica, same density as the fold cascodes
 xmgs vgc ibg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* REPLICA UNIT
-xq da db vrefp vrefn vc1 vc2 vss wt_quad w=16 l=8
-xf da db sp sn vtop vgc vdd vss wt_fold wt=192 wc=40
-xcm sp sn sp sn vsum vbn ibc vdd vss wt_cmloop s=1.5
+* REPLICA UNIT, CHOPPED
+* The replica's 24 uA of signal rides on 230 uA of top-source current, so top and sink
+* mismatch would detune every integrator. Both ends of the unit are swapped at every
+* rising edge of phi1, and that error alternates and averages out on the filter caps.
+xchop chb phi1b ch chb vdd vss wt_retime
+xgsw ch chb vrefp vrefn gx gy vdd vss wt_dacsw w=50
+xq da db gx gy vc1 vc2 vss wt_quad w=16 l=8
+xf da db fa fb vtop vgc vdd vss wt_fold wt=192 wc=40
+xcm fa fb fa fb vsum vbn ibc vdd vss wt_cmloop s=1.5
+xk1 sp ch fa vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xk2 sn ch fb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xk3 sp chb fb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xk4 sn chb fa vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * drain common-mode loop, sets vtop for every top source
 * symmetric mirrors so vtop can reach 0.2 V at ss_cold
