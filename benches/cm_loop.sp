@@ -19,8 +19,8 @@ rload5 ib5 0 100k
 
 * INT1, dac resting on the references, x1 fed back by the bench for an operating point
 * Bench sources return the resting dac cell's G1 x 1 V, as in the noise bench.
-binp inps 0 v = v(vcm) - 0.5*(v(x1p) - v(x1n))
-binn inns 0 v = v(vcm) + 0.5*(v(x1p) - v(x1n))
+binp inps 0 v = v(vcm) - 0.5*max(-0.4, min(0.4, v(x1p) - v(x1n)))
+binn inns 0 v = v(vcm) + 0.5*max(-0.4, min(0.4, v(x1p) - v(x1n)))
 rip inps inp 100
 rin inns inn 100
 xin da db inp inn vc1 vc2 0 wt_quad w=16 l=8
@@ -44,6 +44,9 @@ vlb lb 0 1.2
 vinj inj 0 dc 0 ac 1
 ekp kp inj s1p 0 1
 ekn kn inj s1n 0 1
+
+* The feedback is limited to +-0.4 V. Unlimited, the loop has a second solution with x1 on
+* a rail and the input cell overdriven, which the operating point can land in.
 
 .control
 set num_threads=1

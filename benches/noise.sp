@@ -28,8 +28,8 @@ bdrv vc2drv 0 v = {track}*v(vc2ref) + (1-{track})*(v(vc1)+{dvc})
 * draws G1 x 1 V of differential current, which noiseless bench sources return, so the
 * VC buffers' noise still reaches the summing nodes through the dac cell.
 vd dif 0 dc 0 ac 1
-binp inps 0 v = v(vcm) + 0.5*(v(dif) - (v(x1p) - v(x1n)))
-binn inns 0 v = v(vcm) - 0.5*(v(dif) - (v(x1p) - v(x1n)))
+binp inps 0 v = v(vcm) + 0.5*(v(dif) - max(-0.4, min(0.4, v(x1p) - v(x1n))))
+binn inns 0 v = v(vcm) - 0.5*(v(dif) - max(-0.4, min(0.4, v(x1p) - v(x1n))))
 rip inps inp 100
 rin inns inn 100
 .param idac=47u
@@ -40,6 +40,9 @@ xl1 la lb x1p x1n vc1 vc2 0 wt_quad w=2 l=8
 xl2 la lb x1p x1n vc1 vc2 0 wt_quad w=2 l=8
 vla la 0 1.2
 vlb lb 0 1.2
+
+* The feedback is limited to +-0.4 V. Unlimited, the loop has a second solution with x1 on
+* a rail and the input cell overdriven, which the operating point can land in.
 
 .control
 set num_threads=1
@@ -56,7 +59,7 @@ let x1 = v(x1p) - v(x1n)
 echo "x1_op_v = $&x1"
 noise v(x1p,x1n) vd dec 20 1k 250k 1
 setplot noise2
-let vn = sqrt(inoise_total)*1e6
+let vn = inoise_total*1e6
 echo "vn_uvrms = $&vn"
 .endc
 .end

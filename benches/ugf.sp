@@ -24,8 +24,8 @@ rload5 ib5 0 100k
 * The bench closes x1 back onto the input so the open integrator cannot drift on its
 * own offset; the closed loop is a single pole at f_u1, time constant 1/(2 pi f_u1).
 vstep step 0 pwl(0 0 3u 0 3.002u 0.05 4.5u 0.05 4.502u -0.05)
-binp inps 0 v = v(vcm) + 0.5*(v(step) - (v(x1p) - v(x1n)))
-binn inns 0 v = v(vcm) - 0.5*(v(step) - (v(x1p) - v(x1n)))
+binp inps 0 v = v(vcm) + 0.5*(v(step) - max(-0.4, min(0.4, v(x1p) - v(x1n))))
+binn inns 0 v = v(vcm) - 0.5*(v(step) - max(-0.4, min(0.4, v(x1p) - v(x1n))))
 rip inps inp 100
 rin inns inn 100
 * dac cell idle, both lines at vcm

@@ -1,0 +1,67 @@
+import numpy as np
+import pytest
+
+from waitune_meas.startup import settle
+from waitune_meas.waveform import MeasurementError
+
+PERIOD = 1e-6
+DESIGN = {"x1_cm": 1.2, "sum1_cm": 0.85, "x2_cm": 0.85, "sum2_cm": 0.85}
+
+
+def record(tau_vc2=2e-6, tau_cm=1e-6, stop=40e-6, vc2=0.28, cm_shift=0.0, ripple=0.0):
+    time = np.linspace(0, stop, int(stop / PERIOD) * 50 + 1)
+    rise = 1 - np.exp(-time / tau_vc2)
+    cm = 1 - np.exp(-time / tau_cm)
+    wobble = ripple * np.sin(2 * np.pi * time / PERIOD)
+    wave = {"vc2": 0.08 + (vc2 - 0.08) * rise, "vc1": np.full_like(time, 0.08)}
+    for pair, level in (("x1", 1.2), ("s1", 0.85), ("x2", 0.85), ("s2", 0.85)):
+        wave[pair + "p"] = (level + cm_shift) * cm + wobble
+        wave[pair + "n"] = (level + cm_shift) * cm - wobble
+    return time, wave
+
+
+def test_settling_of_known_exponentials():
+    ref_time, ref = record(tau_vc2=0.1e-6, tau_cm=0.1e-6)
+    time, ramp = record(tau_vc2=2e-6, tau_cm=1e-6)
+    times, worst = settle(ref_time, ref, time, ramp, PERIOD, DESIGN)
+    # vc2 within 1 % of 0.28 V after ln(0.2/0.0028) tau = 8.5 us, on a period boundary
+    assert 8e-6 <= times["vc2"] <= 11e-6
+    # 1.2 V within 10 mV after ln(120) tau = 4.8 us
+    assert 4e-6 <= times["x1_cm"] <= 6e-6
+    assert worst == max(times.values()) == times["vc2"]
+
+
+def test_a_faster_common_mode_does_not_hide_a_slow_one():
+    ref_time, ref = record(tau_vc2=0.1e-6, tau_cm=0.1e-6)
+    slow_time, slow = record(tau_vc2=0.2e-6, tau_cm=5e-6)
+    times, worst = settle(ref_time, ref, slow_time, slow, PERIOD, DESIGN)
+    assert worst == times["x1_cm"] > times["vc2"]
+
+
+def test_ripple_is_averaged_away():
+    ref_time, ref = record(tau_vc2=0.1e-6, tau_cm=0.1e-6)
+    time, ramp = record(ripple=0.05)
+    times, _ = settle(ref_time, ref, time, ramp, PERIOD, DESIGN)
+    assert times["sum1_cm"] < 10e-6
+
+
+def test_unsettled_run_fails():
+    ref_time, ref = record(tau_vc2=0.1e-6, tau_cm=0.1e-6)
+    time, ramp = record(tau_vc2=30e-6, stop=40e-6)
+    with pytest.raises(MeasurementError):
+        settle(ref_time, ref, time, ramp, PERIOD, DESIGN)
+
+
+def test_reference_on_a_clamp_fails():
+    ref_time, ref = record(vc2=0.08 + 0.318)
+    with pytest.raises(MeasurementError):
+        settle(ref_time, ref, ref_time, ref, PERIOD, DESIGN)
+    ref_time, ref = record(vc2=0.08 + 0.062)
+    with pytest.raises(MeasurementError):
+        settle(ref_time, ref, ref_time, ref, PERIOD, DESIGN)
+
+
+def test_stuck_common_mode_fails_even_when_both_runs_agree():
+    ref_time, ref = record(cm_shift=-0.2)
+    with pytest.raises(MeasurementError):
+        settle(ref_time, ref, ref_time, ref, PERIOD, DESIGN)

@@ -1,0 +1,132 @@
+# Design notes
+
+Each entry is a design failure met while building the first cut: what was seen, the
+cause, and the fix. Figures are from `signoff sim` on the schematic at the corner named.
+
+## Input cell
+
+**Quad linearity misses the 0.5 % row by a factor of six.** A plain nfet_01v8_lvt quad
+swept over +-0.5 V differential at tt compresses its incremental transconductance by
+2.9 % (w=16, l=8, VC1 80 mV, dVC 0.2 V). The kit's mobility terms add a cubic term that
+the square-law cancellation does not remove, and its relative size depends little on
+the operating point. Three attempts were recorded with the quad alone, drains held at
+1.0 to 1.2 V:
+
+| attempt | swept | worst error over the tuning range |
+|---|---|---|
+| operating point | VC1 0 to 0.3 V, dVC 0.1 and 0.2 V, l 1 to 15 um | 2.2 % at best (l=4, VC1 0.2 V, dVC 0.1 V), 3.5 % at dVC 0.2 V there |
+| overdrive against dVC | dVC 0.12, 0.2, 0.28 V | 3.4, 2.9, 2.4 % (tt, l=3 to 5) |
+| length and width | l 1 to 15 um, w 7 to 40 um | 2.4 to 4.0 %, no geometry below 2.2 % |
+
+With its folded return path the cell reads 4.5 % (gm_lin, tt), because the quad drains
+now move with the signal current. The row stays open. The remedy left is an input
+attenuator ahead of more units, which costs power and noise, or a second quad that
+cancels the cubic term.
+
+**A resting dac cell starved the input cell in the gm_lin bench.** With the dac lines
+held at vrefp and vrefn the dac cell draws G1 x 1 V from one cascode, and the sweep read
+55 % error at vd = -0.5 V. The switching dac never does this, so the bench idles the dac
+lines at vcm.
+
+## Return path
+
+**Level-shifted mirror replaced by a folded cascode.** Hand analysis of the planned int1
+mirror (11 pF gate lines, 20 uA followers) gives a loop through follower and mirror that
+crosses near 29 MHz with about 11 degrees of margin. Fixing it costs follower current the
+power budget does not hold. The quad drains now feed the summing nodes through PMOS
+cascodes, with degenerated top sources supplying the quad current. No quad current is
+copied, so there is no mirror gain error and no local loop.
+
+**Regular PMOS top sources could not deliver.** sky130 pfet_01v8 shows a threshold near
+1.0 V, so at 0.9 V of gate drive the top source gave 0.4 uA and the quad drains fell to
+0.13 V. The top sources and cascodes are pfet_01v8_lvt.
+
+**Top sources ran out of drive at ss_cold.** With 0.2 V across the degeneration the drain
+loop's output reached only 0.64 V, leaving 0.1 V of overdrive on the top devices. The drain
+loop amplifier now has symmetric mirrors (output down to 0.2 V) and the top devices were
+doubled in width.
+
+**Replica cascode starved at ss_hot.** The replica's signal is G x 0.25 V a side, 26 uA at
+ss_hot, against a cascode current of 35 uA, so one cascode nearly turned off (2 uA). The
+replica cascodes were widened to carry 45 uA.
+
+## Tuning loop
+
+**Switched-capacitor charge transfer was 56 %.** The switches between vrefn (0.95 V) and
+the summing node (0.85 V) were regular nfet_01v8 and pfet_01v8. At these levels the NMOS
+has 0.1 V of overdrive and the PMOS is off, so Cs did not settle within a phase and the
+loop tuned G to 73 uS against 94 uS. Low-threshold switches move 95 % of the charge.
+
+**Tuning amplifier offset of 16 mV.** Its output sits near 0.25 V, where the 1 um wide
+output sink was in triode. Wide weak-inversion sinks restore the gain.
+
+**Replica summing nodes sat 60 mV high.** The replica's cm loop could not sink its 45 uA of
+cascode current, and the charge that Cs moves depends on that level. The replica's cm loop
+was scaled by 1.5.
+
+**Replica mismatch detuned every integrator.** The replica's 24 uA of signal rides on
+230 uA of top-source current, so a 1 % mismatch of the top sources or sinks moves G1 by
+about 10 %. ugf_mismatch at tt read -13.6 to +5.7 % (sigma 6.4 %). The replica unit is now
+chopped at both ends at every rising edge of phi1, which brought sigma to 2.6 %. The row is
+still open: the nominal moved to +4.2 %, and the remaining spread is not yet traced.
+
+## Common-mode loops
+
+**Summing-node sinks too small.** With the dac lines idle the int1 cascodes carry about
+130 uA, more than base and trim sinks could take (99 uA), and the summing nodes sat at
+0.98 V. The base sinks were raised to 12 uA a unit of scale.
+
+**Sink flicker dominated the noise.** The first noise run read 325 uVrms at tt, 85 C, with
+the trim sinks (l=1, undegenerated) giving 223 uV each. Long, degenerated sinks and a
+degenerated vbn reference cut the total to 126 uVrms at 27 C. The quads' own flicker now
+dominates (30 to 50 uV a device); the noise row stays open.
+
+## Benches
+
+**Unity-feedback benches latched.** The ugf, noise and cm_loop benches close x1 back onto
+the input through the bench. Unlimited, that loop has a second DC solution with x1 on a
+rail and the input cell overdriven, and the operating point landed in it. The bench
+feedback is limited to +-0.4 V.
+
+**Open integrators railed in the start-up run.** With a toggling dac drive and no
+quantiser, int2 integrated the offset of x1 and railed within 5 us, which pulled the
+second summing node 150 mV off. The start-up bench runs the whole modulator instead.
+
+**ngspice vectors do not survive a new analysis.** After `reset` and `dc` the loop in
+gm_lin lost the tuned control voltage held in a vector of the transient plot. Values
+carried across analyses are kept in `set` variables.
+
+## OTA
+
+**Misleading GBW.** A large Miller cap with a large series resistor flattened the open-loop
+gain above 20 MHz. The 0 dB crossing said 86 MHz while the slope gave 38 MHz. The Miller
+cap was cut to 0.7 pF and GBW is taken on the integrating slope.
+
+**Regular PMOS in the CMFB.** pfet_01v8 needs 1.1 to 1.25 V of gate drive when cold, and
+the CMFB pair went into triode at vocm 1.2 V. The diodes and loads are lvt.
+
+**CMFB phase margin 55 degrees at ff_cold.** The large first-stage load gates put a pole
+near 15 MHz on the CMFB diode node. Smaller loads, half of them on a fixed bias, fixed it.
+
+**int1 swing.** A 60 um output driver lost gain above +0.28 V at ss_cold (0.21 V across the
+driver). It was widened to 100 um and the compensation retuned.
+
+**Latched state.** If the summing-node common mode follows the output common mode at DC,
+the OTA has a stable state with outputs near 0 V and the input pair off. In the modulator
+the summing nodes have their own cm loop.
+
+## Quantiser and dac
+
+**Latch hysteresis.** A NAND latch directly on the StrongARM outputs loaded them according
+to its held state, giving +-9 mV of hysteresis. Reset-state inverters and a NOR latch
+removed it (below 0.5 mV).
+
+**k0 ratio drifting with temperature.** With regular-threshold main and k0 pairs the ratio
+ran from 0.28 to 0.38 over the corners. An lvt main pair (8/0.5) tracks the k0 pair's
+overdrive and gives 0.29 to 0.35.
+
+**Regular PMOS switch at 0.95 V.** At ss_cold a regular pfet_01v8 is nearly off at 0.95 V
+(48 kohm for 10 um). The vrefn switches are pfet_01v8_lvt.
+
+**ngspice time step.** A second `tran` with a smaller step than the first failed on a clock
+edge with "timestep too small". Every `tran` of a deck uses the same step.
