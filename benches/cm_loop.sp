@@ -9,11 +9,11 @@ vrp vrps 0 1.45
 rrp vrps vrefp 50
 vrn vrns 0 0.95
 rrn vrns vrefn 50
-xbias vc1ref vsum vcm2 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 vdd 0 wt_bias
+xbias vc1ref vsum vcm2 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vbn vdd 0 wt_bias
 xvc1 vc1ref vc1 ib2 vdd 0 wt_vcbuf
 bvc2 vc2set 0 v = v(vc1ref) + 0.2
 xvc2 vc2set vc2 ib3 vdd 0 wt_vcbuf
-xtune vrefp vrefn vc1 vc2 0 0 vsum vc2ref vtop vgc vbn ib9 ib6 ib7 ib8 vdd 0 wt_tune
+xtune vrefp vrefn vc1 vc2 0 0 vsum vc2ref vtop vgc vbn ib6 ib7 ib8 vdd 0 wt_tune
 rload1 ib1 0 100k
 rload5 ib5 0 100k
 

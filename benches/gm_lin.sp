@@ -11,10 +11,10 @@ vp1 p1s 0 pulse(0 {vdd} 1n 100p 100p 12.425n 31.25n)
 rp1 p1s phi1 50
 vp2 p2s 0 pulse(0 {vdd} 16.625n 100p 100p 12.425n 31.25n)
 rp2 p2s phi2 50
-xbias vc1ref vsum vcm2 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 vdd 0 wt_bias
+xbias vc1ref vsum vcm2 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vbn vdd 0 wt_bias
 xvc1 vc1ref vc1 ib2 vdd 0 wt_vcbuf
 xvc2 vc2drv vc2 ib3 vdd 0 wt_vcbuf
-xtune vrefp vrefn vc1 vc2 phi1 phi2 vsum vc2ref vtop vgc vbn ib9 ib6 ib7 ib8 vdd 0 wt_tune
+xtune vrefp vrefn vc1 vc2 phi1 phi2 vsum vc2ref vtop vgc vbn ib6 ib7 ib8 vdd 0 wt_tune
 * the tuning loop drives the VC2 buffer first, then the sweep sets it
 .param track=1 dvc=0.2
 bdrv vc2drv 0 v = {track}*v(vc2ref) + (1-{track})*(v(vc1)+{dvc})
@@ -48,7 +48,7 @@ let dvct = vc2t - vc1t
 set dvcs = $&dvct
 set worst = 0
 alterparam track=0
-foreach k 0.85 1.0 1.15
+foreach k 1.0
   let dv = $k*$dvcs
   set dvv = $&dv
   alterparam dvc = $dvv

@@ -4,7 +4,7 @@ VC1 and VC2 buffers with their quad load
 vsup vdd 0 {vdd}
 vsense1 vdd vdd1 0
 vsense2 vdd vdd2 0
-xbias c1ref sum cm2 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 vdd 0 wt_bias
+xbias c1ref sum cm2 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vbn vdd 0 wt_bias
 xd2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -12,7 +12,7 @@ xd5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd6 ib6 ib6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd7 ib7 ib7 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd8 ib8 ib8 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd9 ib9 ib9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd9 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * REFERENCES
 * The source resistors stand for the driving blocks and are kept out of the
