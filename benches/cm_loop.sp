@@ -11,9 +11,15 @@ vrn vrns 0 0.95
 rrn vrns vrefn 50
 xbias vc1ref vsum vcm2 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vbn vdd 0 wt_bias
 xvc1 vc1ref vc1 ib2 vdd 0 wt_vcbuf
-bvc2 vc2set 0 v = v(vc1ref) + 0.2
-xvc2 vc2set vc2 ib3 vdd 0 wt_vcbuf
-xtune vrefp vrefn vc1 vc2 0 0 vsum vc2ref vtop vgc vbn ib6 ib7 ib8 vdd 0 wt_tune
+vp1 p1s 0 pulse(0 {vdd} 1n 100p 100p 12.425n 31.25n)
+rp1 p1s phi1 50
+vp2 p2s 0 pulse(0 {vdd} 16.625n 100p 100p 12.425n 31.25n)
+rp2 p2s phi2 50
+* the tuning loop drives the VC2 buffer in the transient, its result holds it for .ac
+.param track=1 dvc=0.2
+bdrv vc2drv 0 v = {track}*v(vc2ref) + (1-{track})*(v(vc1)+{dvc})
+xvc2 vc2drv vc2 ib3 vdd 0 wt_vcbuf
+xtune vrefp vrefn vc1 vc2 phi1 phi2 vsum vc2ref vtop vgc vbn ib6 ib7 ib8 vdd 0 wt_tune
 rload1 ib1 0 100k
 rload5 ib5 0 100k
 
@@ -50,6 +56,15 @@ ekn kn inj s1n 0 1
 
 .control
 set num_threads=1
+save v(vc2) v(vc1)
+tran 1n 4u 0 1n
+meas tran vc2t avg v(vc2) from=3u to=4u
+meas tran vc1t avg v(vc1) from=3u to=4u
+let dvct = vc2t - vc1t
+set dvcs = $&dvct
+alterparam track=0
+alterparam dvc = $dvcs
+reset
 ac dec 40 10k 1g
 let t = -(v(s1p) + v(s1n))/(v(kp) + v(kn))
 let mag = abs(t)

@@ -38,6 +38,10 @@ def main():
     sum_cm = 0.5 * (wave["s1p"][inside] + wave["s1n"][inside])
     print(f"x1_peak_v = {np.max(np.abs(x1)):.4f}")
     print(f"x2_peak_v = {np.max(np.abs(x2)):.4f}")
+    for name in ("x1", "x2"):
+        diff = wave[name + "p"] - wave[name + "n"]
+        square = np.mean([average(time, diff ** 2, *w) for w in windows.values()])
+        print(f"{name}_rms_v = {np.sqrt(square):.4f}")
     print(f"sum1_cm_ripple_mv = {1e3 * (sum_cm.max() - sum_cm.min()):.3f}")
 
 

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from waitune_meas.waveform import bits, gain_db, read_wrdata  # noqa: E402
+from waitune_meas.waveform import average, bits, gain_db, read_wrdata  # noqa: E402
 
 PERIOD = 31.25e-9
 TONE = 62.5e3
@@ -28,6 +28,10 @@ def main():
     x2 = wave["x2p"][inside] - wave["x2n"][inside]
     print(f"x1_peak_v = {np.max(np.abs(x1)):.4f}")
     print(f"x2_peak_v = {np.max(np.abs(x2)):.4f}")
+    window = (FIRST, FIRST + COUNT * PERIOD)
+    for name in ("x1", "x2"):
+        diff = wave[name + "p"] - wave[name + "n"]
+        print(f"{name}_rms_v = {np.sqrt(average(time, diff ** 2, *window)):.4f}")
 
 
 if __name__ == "__main__":
