@@ -41,9 +41,9 @@ bsumn sumn 0 v = v(vsum)
 
 .control
 set num_threads=1
-tran 1n 4u 0 1n
-meas tran vc2t avg v(vc2) from=3u to=4u
-meas tran vc1t avg v(vc1) from=3u to=4u
+tran 1n 3u 0 1n
+meas tran vc2t avg v(vc2) from=2u to=3u
+meas tran vc1t avg v(vc1) from=2u to=3u
 let dvct = vc2t - vc1t
 set dvcs = $&dvct
 set worst = 0

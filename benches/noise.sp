@@ -47,9 +47,9 @@ vlb lb 0 1.2
 .control
 set num_threads=1
 save v(vc2) v(vc1)
-tran 1n 4u 0 1n
-meas tran vc2t avg v(vc2) from=3u to=4u
-meas tran vc1t avg v(vc1) from=3u to=4u
+tran 1n 3u 0 1n
+meas tran vc2t avg v(vc2) from=2u to=3u
+meas tran vc1t avg v(vc1) from=2u to=3u
 let dvct = vc2t - vc1t
 alterparam track=0
 alterparam dvc = $&dvct

@@ -13,9 +13,9 @@ vrn vrns 0 0.95
 rrn vrns vrefn 50
 
 * INPUT, 100 ohm a side
-* +0.25 FS until 11 us, then -0.25 FS
-vip inps 0 pwl(0 1.325 11u 1.325 11.002u 1.075)
-vin inns 0 pwl(0 1.075 11u 1.075 11.002u 1.325)
+* +0.25 FS until 10 us, then -0.25 FS
+vip inps 0 pwl(0 1.325 10u 1.325 10.002u 1.075)
+vin inns 0 pwl(0 1.075 10u 1.075 10.002u 1.325)
 rip inps inp 100
 rin inns inn 100
 
@@ -32,7 +32,7 @@ xdut inp inn vcm vrefp vrefn clk phi1 phi2 dout vdd 0 waitune
 .control
 set num_threads=1
 save v(dout) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.s1p) v(xdut.s1n)
-tran 0.1n 20u 0 0.25n
+tran 0.1n 19u 0 0.25n
 wrdata ones.txt v(dout) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.s1p) v(xdut.s1n)
 .endc
 .end

@@ -9,8 +9,8 @@ from waitune_meas.waveform import average, bits, fraction_of_ones, read_wrdata  
 
 PERIOD = 31.25e-9
 SETTLE, COUNT = 32, 256
-POSITIVE_START = 3e-6 - SETTLE * PERIOD      # 64 cycles of tuning and start-up first
-NEGATIVE_START = 11e-6                       # input steps here
+POSITIVE_START = 2e-6 - SETTLE * PERIOD      # 32 cycles of tuning and start-up first
+NEGATIVE_START = 10e-6                       # input steps here
 
 NAMES = ["dout", "idd", "x1p", "x1n", "x2p", "x2n", "s1p", "s1n"]
 

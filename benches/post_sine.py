@@ -10,7 +10,7 @@ from waitune_meas.waveform import average, bits, gain_db, read_wrdata  # noqa: E
 PERIOD = 31.25e-9
 TONE = 62.5e3
 AMPLITUDE = 0.5          # -6 dBFS of 1 V peak differential
-FIRST = 3e-6             # tuning and start-up before the record
+FIRST = 2e-6             # tuning and start-up before the record
 COUNT = 512              # one tone period
 
 NAMES = ["dout", "idd", "x1p", "x1n", "x2p", "x2n", "s1p", "s1n"]

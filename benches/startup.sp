@@ -30,13 +30,13 @@ save v(xdut.vc2) v(xdut.vc1) v(xdut.x1p) v(xdut.x1n) v(xdut.s1p) v(xdut.s1n) v(x
 * reference: supply steady from the start, long enough for every loop to settle
 alterparam ramp=0
 reset
-tran 0.1n 10u 0 0.25n
+tran 0.1n 6u 0 0.25n
 wrdata startup_ref.txt v(xdut.vc2) v(xdut.x1p) v(xdut.x1n) v(xdut.s1p) v(xdut.s1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint2.s2p) v(xdut.xint2.s2n) v(xdut.vc1) v(xdut.vsum) v(xdut.vcm2)
 
 * ramp run
 alterparam ramp=1
 reset
-tran 0.1n 20u 0 0.25n
+tran 0.1n 12u 0 0.25n
 wrdata startup_ramp.txt v(xdut.vc2) v(xdut.x1p) v(xdut.x1n) v(xdut.s1p) v(xdut.s1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint2.s2p) v(xdut.xint2.s2n) v(xdut.vc1) v(xdut.vsum) v(xdut.vcm2)
 .endc
 .end
