@@ -2,17 +2,21 @@
 CONFIG := signoff/waitune.toml
 PYTHON ?= python3
 
-.PHONY: all modulator test pytest signoff pending vth
+.PHONY: all deps modulator test pytest signoff pending vth plot
 
 all: modulator
 
+# Python packages the benches' measurements and the tests import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib pytest
+
 # whole modulator on transistors at typical
-modulator:
+modulator: deps
 	signoff sim $(CONFIG) ones --corner tt
 	signoff sim $(CONFIG) sine --corner tt
 
 # what CI runs
-test: pytest pending signoff
+test: deps pytest pending signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -23,6 +27,10 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# doc/sine_tt.png from the sine run of the last sign-off
+plot:
+	$(PYTHON) scripts/plot_sine.py
 
 # device thresholds for the headroom table
 vth:

@@ -54,12 +54,15 @@ ekn kn inj s1n 0 1
 * The feedback is limited to +-0.4 V. Unlimited, the loop has a second solution with x1 on
 * a rail and the input cell overdriven, which the operating point can land in.
 
+* The tuning loop starts near mid-range; from a clamp it needs up to 5 us (ss_hot).
+.ic v(vc2ref)=0.29
+
 .control
 set num_threads=1
 save v(vc2) v(vc1)
-tran 1n 3u 0 1n
-meas tran vc2t avg v(vc2) from=2u to=3u
-meas tran vc1t avg v(vc1) from=2u to=3u
+tran 1n 4.5u 0 1n
+meas tran vc2t avg v(vc2) from=4u to=4.5u
+meas tran vc1t avg v(vc1) from=4u to=4.5u
 let dvct = vc2t - vc1t
 set dvcs = $&dvct
 alterparam track=0

@@ -39,11 +39,14 @@ vsn s1n sumn 0
 bsump sump 0 v = v(vsum)
 bsumn sumn 0 v = v(vsum)
 
+* The tuning loop starts near mid-range; from a clamp it needs up to 5 us (ss_hot).
+.ic v(vc2ref)=0.29
+
 .control
 set num_threads=1
-tran 1n 3u 0 1n
-meas tran vc2t avg v(vc2) from=2u to=3u
-meas tran vc1t avg v(vc1) from=2u to=3u
+tran 1n 4.5u 0 1n
+meas tran vc2t avg v(vc2) from=4u to=4.5u
+meas tran vc1t avg v(vc1) from=4u to=4.5u
 let dvct = vc2t - vc1t
 set dvcs = $&dvct
 set worst = 0

@@ -3,9 +3,9 @@ startup: supply ramp of the whole modulator with clock and phases running
 .include $ROOT/cells/wt_int2.spice
 .include $ROOT/cells/waitune.spice
 
-* SUPPLY, RAMPED IN THE SECOND RUN
-.param ramp=1
-vdd vdd 0 pwl(0 {(1-ramp)*vdd} 1u {vdd})
+* SUPPLY RAMP, 3 us for the reference run and 1 us for the judged run
+.param tramp=1u
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vcm vcms 0 1.2
 rcm vcms vcm 1k
 vrp vrps 0 1.45
@@ -27,16 +27,18 @@ xdut inp inn vcm vrefp vrefn clk phi1 phi2 dout vdd 0 waitune
 set num_threads=1
 save v(xdut.vc2) v(xdut.vc1) v(xdut.x1p) v(xdut.x1n) v(xdut.s1p) v(xdut.s1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint2.s2p) v(xdut.xint2.s2n) v(xdut.vsum) v(xdut.vcm2)
 
-* reference: supply steady from the start, long enough for every loop to settle
-alterparam ramp=0
-reset
-tran 0.1n 6u 0 0.25n
-wrdata startup_ref.txt v(xdut.vc2) v(xdut.x1p) v(xdut.x1n) v(xdut.s1p) v(xdut.s1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint2.s2p) v(xdut.xint2.s2n) v(xdut.vc1) v(xdut.vsum) v(xdut.vcm2)
-
-* ramp run
-alterparam ramp=1
+* reference: a slower ramp, long enough for every loop to settle
+* An operating point is not used here: at ff_cold it lands in a state with int2's summing
+* nodes at ground, which the supply ramps have not reached.
+alterparam tramp=3u
 reset
 tran 0.1n 12u 0 0.25n
+wrdata startup_ref.txt v(xdut.vc2) v(xdut.x1p) v(xdut.x1n) v(xdut.s1p) v(xdut.s1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint2.s2p) v(xdut.xint2.s2n) v(xdut.vc1) v(xdut.vsum) v(xdut.vcm2)
+
+* judged run
+alterparam tramp=1u
+reset
+tran 0.1n 16u 0 0.25n
 wrdata startup_ramp.txt v(xdut.vc2) v(xdut.x1p) v(xdut.x1n) v(xdut.s1p) v(xdut.s1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint2.s2p) v(xdut.xint2.s2n) v(xdut.vc1) v(xdut.vsum) v(xdut.vcm2)
 .endc
 .end

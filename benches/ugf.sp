@@ -23,7 +23,7 @@ rload5 ib5 0 100k
 * INTEGRATOR IN UNITY FEEDBACK
 * The bench closes x1 back onto the input so the open integrator cannot drift on its
 * own offset; the closed loop is a single pole at f_u1, time constant 1/(2 pi f_u1).
-vstep step 0 pwl(0 0 2u 0 2.002u 0.05 3.5u 0.05 3.502u -0.05)
+vstep step 0 pwl(0 0 4u 0 4.002u 0.05 5.5u 0.05 5.502u -0.05)
 binp inps 0 v = v(vcm) + 0.5*(v(step) - max(-0.4, min(0.4, v(x1p) - v(x1n))))
 binn inns 0 v = v(vcm) - 0.5*(v(step) - max(-0.4, min(0.4, v(x1p) - v(x1n))))
 rip inps inp 100
@@ -36,18 +36,21 @@ xl2 la lb x1p x1n vc1 vc2 0 wt_quad w=2 l=8
 vla la 0 1.2
 vlb lb 0 1.2
 
+* The tuning loop starts near mid-range; from a clamp it needs up to 5 us (ss_hot).
+.ic v(vc2ref)=0.29
+
 .control
 set num_threads=1
 save v(x1p) v(x1n) v(step)
-tran 1n 5u 0 1n
+tran 1n 7u 0 1n
 let x1 = v(x1p) - v(x1n)
-* rising step at 2.002 us, falling at 3.502 us
-meas tran ra find x1 at=2.052u
-meas tran rb find x1 at=2.202u
-meas tran rinf avg x1 from=3.3u to=3.5u
-meas tran fa find x1 at=3.552u
-meas tran fb find x1 at=3.702u
-meas tran finf avg x1 from=4.8u to=5u
+* rising step at 4.002 us, falling at 5.502 us
+meas tran ra find x1 at=4.052u
+meas tran rb find x1 at=4.202u
+meas tran rinf avg x1 from=5.3u to=5.5u
+meas tran fa find x1 at=5.552u
+meas tran fb find x1 at=5.702u
+meas tran finf avg x1 from=6.8u to=7u
 let taur = 150n/ln((rinf - ra)/(rinf - rb))
 let tauf = 150n/ln((finf - fa)/(finf - fb))
 let fu = 1/(2*pi*0.5*(taur + tauf))

@@ -8,7 +8,7 @@ xd2 da db dacn dacp vc1 vc2 vss wt_quad w=2 l=8
 
 * RETURN PATH, 88 uA of quad current a side plus 20 uA through the cascodes
 xf da db s2n s2p vtop vgc vdd vss wt_fold wt=92 wc=18
-xcm s2p s2n s2p s2n vsum vbn ibc vdd vss wt_cmloop s=0.7
+xcm s2p s2n s2p s2n vsum vbn ibc vdd vss wt_cmloop s=1.2
 
 * INTEGRATOR, b1 = 0.75 from x1 and b2 = 0.375 from the dac
 xota s2p s2n x2p x2n vocm ibo vdd vss wt_ota

@@ -23,7 +23,7 @@ def record(tau_vc2=2e-6, tau_cm=1e-6, stop=40e-6, vc2=0.28, cm_shift=0.0, ripple
 def test_settling_of_known_exponentials():
     ref_time, ref = record(tau_vc2=0.1e-6, tau_cm=0.1e-6)
     time, ramp = record(tau_vc2=2e-6, tau_cm=1e-6)
-    times, worst = settle(ref_time, ref, time, ramp, PERIOD, DESIGN)
+    times, worst = settle(ref_time, ref, time, ramp, PERIOD, DESIGN, final_cycles=10)
     # vc2 within 1 % of 0.28 V after ln(0.2/0.0028) tau = 8.5 us, on a period boundary
     assert 8e-6 <= times["vc2"] <= 11e-6
     # 1.2 V within 10 mV after ln(120) tau = 4.8 us
@@ -34,14 +34,14 @@ def test_settling_of_known_exponentials():
 def test_a_faster_common_mode_does_not_hide_a_slow_one():
     ref_time, ref = record(tau_vc2=0.1e-6, tau_cm=0.1e-6)
     slow_time, slow = record(tau_vc2=0.2e-6, tau_cm=5e-6)
-    times, worst = settle(ref_time, ref, slow_time, slow, PERIOD, DESIGN)
+    times, worst = settle(ref_time, ref, slow_time, slow, PERIOD, DESIGN, final_cycles=10)
     assert worst == times["x1_cm"] > times["vc2"]
 
 
 def test_ripple_is_averaged_away():
     ref_time, ref = record(tau_vc2=0.1e-6, tau_cm=0.1e-6)
     time, ramp = record(ripple=0.05)
-    times, _ = settle(ref_time, ref, time, ramp, PERIOD, DESIGN)
+    times, _ = settle(ref_time, ref, time, ramp, PERIOD, DESIGN, final_cycles=10)
     assert times["sum1_cm"] < 10e-6
 
 
@@ -49,19 +49,19 @@ def test_unsettled_run_fails():
     ref_time, ref = record(tau_vc2=0.1e-6, tau_cm=0.1e-6)
     time, ramp = record(tau_vc2=30e-6, stop=40e-6)
     with pytest.raises(MeasurementError):
-        settle(ref_time, ref, time, ramp, PERIOD, DESIGN)
+        settle(ref_time, ref, time, ramp, PERIOD, DESIGN, final_cycles=10)
 
 
 def test_reference_on_a_clamp_fails():
     ref_time, ref = record(vc2=0.08 + 0.318)
     with pytest.raises(MeasurementError):
-        settle(ref_time, ref, ref_time, ref, PERIOD, DESIGN)
+        settle(ref_time, ref, ref_time, ref, PERIOD, DESIGN, final_cycles=10)
     ref_time, ref = record(vc2=0.08 + 0.062)
     with pytest.raises(MeasurementError):
-        settle(ref_time, ref, ref_time, ref, PERIOD, DESIGN)
+        settle(ref_time, ref, ref_time, ref, PERIOD, DESIGN, final_cycles=10)
 
 
 def test_stuck_common_mode_fails_even_when_both_runs_agree():
     ref_time, ref = record(cm_shift=-0.2)
     with pytest.raises(MeasurementError):
-        settle(ref_time, ref, ref_time, ref, PERIOD, DESIGN)
+        settle(ref_time, ref, ref_time, ref, PERIOD, DESIGN, final_cycles=10)

@@ -25,15 +25,17 @@ def common_modes(wave):
     }
 
 
-def settle(ref_time, ref, ramp_time, ramp, period, design):
+def settle(ref_time, ref, ramp_time, ramp, period, design, final_cycles=64):
     """Settling time of every judged quantity of the ramp run, in seconds.
 
     ref and ramp hold vc2, vc1 and the common-mode pairs. design maps each common
-    mode to its design value. Returns a dict of settling times and the worst one;
+    mode to its design value. Final values are means over the last final_cycles periods
+    of the reference, long against the pattern-dependent wander of the common modes.
+    Returns a dict of settling times and the worst one;
     any quantity still outside its tolerance at the end of the ramp run, a reference
     on the tuning clamp, or a reference common mode far from design raises.
     """
-    span = 10 * period
+    span = final_cycles * period
     vc2_ref = final_value(ref_time, ref["vc2"], period, span)
     control = vc2_ref - final_value(ref_time, ref["vc1"], period, span)
     if not CLAMP[0] + CLAMP_MARGIN < control < CLAMP[1] - CLAMP_MARGIN:

@@ -78,12 +78,23 @@ reasons are in `doc/design_notes.md`; the review of the plan is in
 Thresholds from `make vth` (bench vth, schematic), nfet_01v8_lvt at w=16 l=8 and
 pfet_01v8_lvt at w=24 l=0.5:
 
-VTH_TABLE
+| corner | nfet_01v8_lvt, V | pfet_01v8_lvt, V |
+|---|---|---|
+| tt (1.8 V, 27 C) | 0.427 | 0.427 |
+| ss_cold (1.7 V, -20 C) | 0.485 | 0.623 |
+| ss_hot (1.7 V, 85 C) | 0.397 | 0.406 |
+| ff_cold (1.9 V, -20 C) | 0.448 | 0.425 |
+
+The quad's lowest overdrive is vcm - 0.25 V - VC2 - Vt(VSB = VC2). The quad drains sit
+0.55 V below vdd (the drain loop's target), so a quad device stays saturated down to
+vdd = 1.7 V at ss_cold. The PMOS top sources need 0.2 V across their degeneration plus
+their own saturation voltage inside that 0.55 V, which is why every PMOS in the signal
+path is an lvt device.
 
 ## Running
 
 Set-up on a fresh machine needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3
-with numpy, scipy, matplotlib and pytest, and `signoff`.
+and `signoff`; both make targets install numpy, matplotlib and pytest with pip first.
 
 | command | what it does |
 |---|---|

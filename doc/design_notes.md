@@ -70,16 +70,56 @@ about 10 %. ugf_mismatch at tt read -13.6 to +5.7 % (sigma 6.4 %). The replica u
 chopped at both ends at every rising edge of phi1, which brought sigma to 2.6 %. The row is
 still open: the nominal moved to +4.2 %, and the remaining spread is not yet traced.
 
+**The base-sink reference floated.** wt_tune exported vbn but its 5 uA diode sat on the
+bias input pin, so every base sink's gate was an undriven node. ngspice reported a
+singular matrix at vbn and the gm_lin runs took minutes on gmin stepping. The bias current
+now enters on vbn itself.
+
+**The switched capacitor loaded vsum.** In phi1 both summing-side plates went to vsum,
+which is a 90 kohm divider. Whenever the replica's summing nodes sat off vsum, the common
+mode charge pulled vsum from 0.85 V to 0.73 V at tt, and the loop tuned 15 to 20 % low at
+the slow corners. The two plates are now shorted to each other in phi1, which moves the
+same differential charge and none in common mode.
+
+**Benches read the tuning loop before it had settled.** From an operating point the loop
+starts on its lower clamp and takes 5 us to come within 1 % at ss_hot, so a ugf bench that
+stepped at 2 us read -11 %. A tuning amplifier with a 5 uA tail and a long pair (w=0.5,
+l=20) was tried for more slew and settled more slowly, because its pair no longer steered
+its tail over the summing-node swing, so it was dropped. The benches now start vc2ref at
+mid-range with `.ic` and read the loop after 4 us.
+
+**Quad-to-quad mismatch is larger than budgeted.** Two w=16 l=8 quads at dVC 0.2 V differ
+in G by sigma 1.07 % (30 fixed-seed samples, tt), against the 0.5 mV (0.3 %) of the plan.
+This alone takes most of the +-4 % ugf_mismatch row at 3 sigma.
+
 ## Common-mode loops
 
-**Summing-node sinks too small.** With the dac lines idle the int1 cascodes carry about
-130 uA, more than base and trim sinks could take (99 uA), and the summing nodes sat at
-0.98 V. The base sinks were raised to 12 uA a unit of scale.
+**Summing-node sinks sized against the wrong current.** With the dac lines idle the int1
+cascodes carry about 130 uA, more than base and trim sinks could take (99 uA), and the
+summing nodes sat at 0.98 V. Once vbn was driven, the base sinks were set to 8 uA a unit of
+scale, so that base plus half-range trim equals the cascode current of each level (28 uA a
+unit), and the sense pair was doubled in width for gain.
+
+**cm_loop phase margin of 51 degrees at ss_hot.** The bench held VC2 at vc1 + 0.2 V, far
+from the 0.29 V the loop reaches at ss_hot, so the resting dac cell's current no longer
+matched the bench's return and the integrator sat on its limit. The bench now runs the
+tuning loop first and holds its result; the margin is 67 degrees there.
 
 **Sink flicker dominated the noise.** The first noise run read 325 uVrms at tt, 85 C, with
 the trim sinks (l=1, undegenerated) giving 223 uV each. Long, degenerated sinks and a
 degenerated vbn reference cut the total to 126 uVrms at 27 C. The quads' own flicker now
 dominates (30 to 50 uV a device); the noise row stays open.
+
+**int2's summing nodes sat 0.1 to 0.4 V high.** The int2 units carry about 7 % less current
+than one eighth of an int1 unit (narrow-width threshold), so int2's cascodes carry more
+than the 20 uA their cm loop was centred on, and the trim ran out of range. The int2 cm
+loop was scaled from 0.7 to 1.2.
+
+**A dead operating point at ff_cold.** Started from an operating point, the whole modulator
+at ff_cold settles with int2's summing nodes and outputs at ground and int1 on a rail.
+From a 1 us supply ramp it starts normally. The start-up bench's reference run therefore
+uses a slower ramp instead of an operating point. The state itself is not removed yet; a
+start-up pull on the summing nodes is the likely fix.
 
 ## Benches
 
