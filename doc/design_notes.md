@@ -121,6 +121,12 @@ From a 1 us supply ramp it starts normally. The start-up bench's reference run t
 uses a slower ramp instead of an operating point. The state itself is not removed yet; a
 start-up pull on the summing nodes is the likely fix.
 
+**int2's summing-node common mode wanders with the bit pattern.** After start-up, the
+cycle-averaged common mode of the int2 summing nodes moves by up to 16 mV around its final
+value at ss_cold, with the x1 swing and the dac pattern. The start-up figure at ss_cold
+(about 15 us) is therefore the time of the last excursion past 10 mV, not a slow start.
+More low-frequency gain in int2's cm loop is the fix; it is not made yet.
+
 ## Benches
 
 **Unity-feedback benches latched.** The ugf, noise and cm_loop benches close x1 back onto
