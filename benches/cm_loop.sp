@@ -19,7 +19,7 @@ rp2 p2s phi2 50
 .param track=1 dvc=0.2
 bdrv vc2drv 0 v = {track}*v(vc2ref) + (1-{track})*(v(vc1)+{dvc})
 xvc2 vc2drv vc2 ib3 vdd 0 wt_vcbuf
-xtune vrefp vrefn vc1 vc2 phi1 phi2 vsum vc2ref vtop vgc vbn ib6 ib7 ib8 vdd 0 wt_tune
+xtune vrefp vrefn vc1 vc2 phi1 phi2 vsum vc2ref vtop vgc vat vbn ib6 ib7 ib8 vdd 0 wt_tune
 rload1 ib1 0 100k
 rload5 ib5 0 100k
 

@@ -14,7 +14,7 @@ rp2 p2s phi2 50
 xbias vc1ref vsum vcm2 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vbn vdd 0 wt_bias
 xvc1 vc1ref vc1 ib2 vdd 0 wt_vcbuf
 xvc2 vc2drv vc2 ib3 vdd 0 wt_vcbuf
-xtune vrefp vrefn vc1 vc2 phi1 phi2 vsum vc2ref vtop vgc vbn ib6 ib7 ib8 vdd 0 wt_tune
+xtune vrefp vrefn vc1 vc2 phi1 phi2 vsum vc2ref vtop vgc vat vbn ib6 ib7 ib8 vdd 0 wt_tune
 * the tuning loop drives the VC2 buffer first, then the sweep sets it
 .param track=1 dvc=0.2
 bdrv vc2drv 0 v = {track}*v(vc2ref) + (1-{track})*(v(vc1)+{dvc})

@@ -32,7 +32,7 @@ xdut inp inn vcm vrefp vrefn clk phi1 phi2 dout vdd 0 waitune
 .control
 set num_threads=1
 save v(dout) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.s1p) v(xdut.s1n)
-tran 0.1n 19u 0 0.25n
+tran 0.1n 19u 0 0.5n
 wrdata ones.txt v(dout) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.s1p) v(xdut.s1n)
 .endc
 .end

@@ -31,7 +31,7 @@ xdut inp inn vcm vrefp vrefn clk phi1 phi2 dout vdd 0 waitune
 .control
 set num_threads=1
 save v(dout) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.s1p) v(xdut.s1n)
-tran 0.1n 18.01u 0 0.25n
+tran 0.1n 18.01u 0 0.5n
 wrdata sine.txt v(dout) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.s1p) v(xdut.s1n)
 .endc
 .end

@@ -32,13 +32,13 @@ save v(xdut.vc2) v(xdut.vc1) v(xdut.x1p) v(xdut.x1n) v(xdut.s1p) v(xdut.s1n) v(x
 * nodes at ground, which the supply ramps have not reached.
 alterparam tramp=3u
 reset
-tran 0.1n 12u 0 0.25n
+tran 0.1n 12u 0 1n
 wrdata startup_ref.txt v(xdut.vc2) v(xdut.x1p) v(xdut.x1n) v(xdut.s1p) v(xdut.s1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint2.s2p) v(xdut.xint2.s2n) v(xdut.vc1) v(xdut.vsum) v(xdut.vcm2)
 
 * judged run
 alterparam tramp=1u
 reset
-tran 0.1n 16u 0 0.25n
+tran 0.1n 16u 0 1n
 wrdata startup_ramp.txt v(xdut.vc2) v(xdut.x1p) v(xdut.x1n) v(xdut.s1p) v(xdut.s1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint2.s2p) v(xdut.xint2.s2n) v(xdut.vc1) v(xdut.vsum) v(xdut.vcm2)
 .endc
 .end

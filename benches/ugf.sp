@@ -16,7 +16,7 @@ rp2 p2s phi2 50
 xbias vc1ref vsum vcm2 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vbn vdd 0 wt_bias
 xvc1 vc1ref vc1 ib2 vdd 0 wt_vcbuf
 xvc2 vc2ref vc2 ib3 vdd 0 wt_vcbuf
-xtune vrefp vrefn vc1 vc2 phi1 phi2 vsum vc2ref vtop vgc vbn ib6 ib7 ib8 vdd 0 wt_tune
+xtune vrefp vrefn vc1 vc2 phi1 phi2 vsum vc2ref vtop vgc vat vbn ib6 ib7 ib8 vdd 0 wt_tune
 rload1 ib1 0 100k
 rload5 ib5 0 100k
 
@@ -28,8 +28,14 @@ binp inps 0 v = v(vcm) + 0.5*(v(step) - max(-0.4, min(0.4, v(x1p) - v(x1n))))
 binn inns 0 v = v(vcm) - 0.5*(v(step) - max(-0.4, min(0.4, v(x1p) - v(x1n))))
 rip inps inp 100
 rin inns inn 100
-* dac cell idle, both lines at vcm
-xint1 inp inn vcm vcm x1p x1n s1p s1n vcm vc1 vc2 vsum vtop vgc vbn ib0 ib4 vdd 0 wt_int1
+* DAC RESTING IN ONE STATE
+* The dac cell draws its operating common-mode current only with its lines on the
+* references; lines idle at vcm leave about 60 uA a side of top-source current that the
+* summing-node loop cannot sink. Bench sources return its G1 x 1 V, as in the noise bench.
+.param idac=47u
+xint1 inp inn vrefp vrefn x1p x1n s1p s1n vcm vc1 vc2 vsum vtop vgc vbn ib0 ib4 vdd 0 wt_int1
+idacp s1n 0 {idac}
+idacn 0 s1p {idac}
 * int2 input units load x1
 xl1 la lb x1p x1n vc1 vc2 0 wt_quad w=2 l=8
 xl2 la lb x1p x1n vc1 vc2 0 wt_quad w=2 l=8

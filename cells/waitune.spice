@@ -4,7 +4,7 @@
 xbias vc1ref vsum vcm2 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vbn vdd vss wt_bias
 xvc1 vc1ref vc1 ib2 vdd vss wt_vcbuf
 xvc2 vc2ref vc2 ib3 vdd vss wt_vcbuf
-xtune vrefp vrefn vc1 vc2 phi1 phi2 vsum vc2ref vtop vgc vbn ib6 ib7 ib8 vdd vss wt_tune
+xtune vrefp vrefn vc1 vc2 phi1 phi2 vsum vc2ref vtop vgc vat vbn ib6 ib7 ib8 vdd vss wt_tune
 
 * LOOP FILTER
 xint1 inp inn d1p d1n x1p x1n s1p s1n vcm vc1 vc2 vsum vtop vgc vbn ib0 ib4 vdd vss wt_int1

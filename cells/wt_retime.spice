@@ -14,9 +14,12 @@ xka na vss vss vdd vdd nb sky130_fd_sc_hd__inv_1
 xkb nb vss vss vdd vdd na sky130_fd_sc_hd__inv_1
 
 * PREDRIVERS
-* fanout about 8 into the line drivers
-xpa na vss vss vdd vdd pa sky130_fd_sc_hd__inv_8
-xpb nb vss vss vdd vdd pb sky130_fd_sc_hd__inv_8
+* fanout about 8 into the line drivers; drawn as two fingered devices, not as the
+* kit's inv_8, whose 16 parallel devices only add simulation time
+xpan pa na vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=8 ad=1.51 as=1.51 pd=10.98 ps=10.98
+xpap pa na vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpbn pb nb vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=8 ad=1.51 as=1.51 pd=10.98 ps=10.98
+xpbp pb nb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * LINE DRIVERS
 * About 1 pF a line (gates of two w=100 wt_dacsw, one w=16 and the wire). Sized

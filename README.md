@@ -62,7 +62,8 @@ RESULTS_TABLE
 | wt_cmloop | summing-node common-mode loop: sense pair, trimmed sinks, base sinks |
 | wt_ota | two-stage Miller OTA, resistive-sense CMFB |
 | wt_vcbuf | error amplifier and NMOS pass sink for VC1 and VC2 |
-| wt_tune | chopped replica unit, SC resistor, tuning amplifier, VC2 clamp, drain loop for vtop |
+| wt_tune | chopped replica unit, SC resistor, tuning amplifier, VC2 clamp |
+| wt_dloop | drain loop amplifier: holds the replica drains' average at vat, sets vtop |
 | wt_bias | constant-gm reference with start-up, vc1ref, vsum, vcm2 |
 | wt_comp | StrongARM with the k0 pair, NOR latch |
 | wt_retime | kit flop on the falling edge, matched line drivers |

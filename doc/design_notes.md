@@ -50,6 +50,24 @@ doubled in width.
 ss_hot, against a cascode current of 35 uA, so one cascode nearly turned off (2 uA). The
 replica cascodes were widened to carry 45 uA.
 
+**The drain loop sensed only the higher replica drain.** The first drain loop put one
+w=2 l=1 device on each replica drain, sharing a drain against the vat device. The two
+replica drains sit about 80 mV apart with the replica's signal current, which switches a
+pair at 5 uA over, so the loop held the higher drain at vat instead of the average. The
+broken loop read +15 dB with 180 degrees of phase at DC (drain_loop, tt), and with
+mismatch at ss_cold one gm_lin sample tuned dVC to 0.30 V and read 120 % error. Two
+100 k poly resistors averaging the drains into one device were tried first: they drew
+0.4 uA of the replica's signal and moved ugf by +1.6 % at tt. The amplifier (wt_dloop)
+now has one pair per drain against vat, with their outputs summed; it reads +35 to +41 dB
+at DC and 87 degrees of margin at every corner (drain_loop).
+
+**vgc and vat closed a second loop.** Every cascode's gate-source capacitance (about
+0.8 pF in all) couples its drain into vgc, and vat, the drain loop's reference, hangs on
+vgc through the cascode replica and 110 k of poly. Undecoupled, the broken drain loop
+showed a right-half-plane pole pair near 400 kHz, peaking at +55 dB. 5 pF on vgc and 1.8 pF
+on vat, both to vdd, move it into the left half plane near 95 kHz, well inside the loop's
+gain (drain_loop, tt).
+
 ## Tuning loop
 
 **Switched-capacitor charge transfer was 56 %.** The switches between vrefn (0.95 V) and
@@ -88,9 +106,27 @@ l=20) was tried for more slew and settled more slowly, because its pair no longe
 its tail over the summing-node swing, so it was dropped. The benches now start vc2ref at
 mid-range with `.ic` and read the loop after 4 us.
 
+**The switched capacitor did not settle at the slow corners.** With w=4 and w=8 switches,
+two in series moved Cs with a 4 ns time constant at ss_cold, and at the end of phi2 the
+plates were still 19 mV (4 %) short of vrefn. The loop took the missing charge for a larger
+resistor and tuned G1 low: ugf read -12.4 % at ss_cold (a trial of the bench with a
+toggling dac). Switches three
+times wider (w=12 and w=24, 1.3 ns) and phase inverters four times wider settle within
+3 mV at ss_hot. ugf now reads +1.6 % at tt, -0.3 % at ss_cold and -3.2 % at ff_cold, but
++13.3 % at ss_hot (sign-off run, schematic), where a trial with the narrow switches had read
++3.6 %: their settling error had been hiding an error of about +13 % at ss_hot. That error does not come from the VC2 clamp
+(a clamp at 410 mV gave the same figure) and is not traced yet; the ugf row stays open.
+
 **Quad-to-quad mismatch is larger than budgeted.** Two w=16 l=8 quads at dVC 0.2 V differ
 in G by sigma 1.07 % (30 fixed-seed samples, tt), against the 0.5 mV (0.3 %) of the plan.
 This alone takes most of the +-4 % ugf_mismatch row at 3 sigma.
+
+**The ugf bench idled the dac lines at vcm.** Idle lines draw less quad current than lines
+on the references, so about 60 uA a side of int1 top-source current was left for the
+summing-node loop, which cannot sink it. The summing nodes sat at 1.17 V against vsum at
+0.85 V, the cascodes were near triode, and one ss_cold mismatch sample read -38 %. In the
+ones run the same nodes sit at 0.85 V. The ugf bench now rests the dac cell on the
+references and returns its G1 x 1 V with bench sources, as the noise bench does.
 
 ## Common-mode loops
 
@@ -176,3 +212,16 @@ overdrive and gives 0.29 to 0.35.
 
 **ngspice time step.** A second `tran` with a smaller step than the first failed on a clock
 edge with "timestep too small". Every `tran` of a deck uses the same step.
+
+## Simulation cost
+
+**Whole-modulator runs cost 2.4 s of CPU a clock cycle.** The ones run at tt took 24.7 min
+for its 608 cycles, against the plan's 1.5 s a cycle. In a 2 us trial, device evaluation
+took 228 of 301 s, over 423 transistors; the kit's inv_8 predrivers, 16 parallel devices
+each, made 64 of them. The predrivers are now two fingered devices each, and the maximum
+step of the ones and sine runs is 0.5 ns instead of 0.25 ns (one bit in 256 moved at tt).
+Alone, the ones run then takes 17.1 min (1.7 s a cycle); with all eight cores busy, 25 min.
+The start-up runs (28 us) ran past the 30-minute time-out at 0.5 ns and now step at 1 ns,
+where only cycle averages are judged. The whole sign-off still takes about an hour on eight
+cores, twice the plan's budget; the ugf and gm_lin tuning transients take the first 20
+minutes.
