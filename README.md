@@ -26,9 +26,31 @@ OPEN, with every unmet or unbuilt item listed in `signoff/pending`.
 
 Every figure below is from the schematic (transistors, kit models, estimated wire
 loads); nothing is drawn or extracted yet. "Run" names the bench of
-`signoff/waitune.toml`, run by `make test` (the whole sign-off), at the corner given.
+`signoff/waitune.toml`; the figures are from the whole sign-off (`make test`, SIGNOFF OPEN)
+of 2026-12-25 at the corner given.
 
-RESULTS_TABLE
+| row | limit | worst figure | at | range over corners or samples | run | status |
+|---|---|---|---|---|---|---|
+| sine_gain | -0.5 to +0.5 dB | -0.013 dB | tt | | sine | met |
+| ones_fraction | 0.61 to 0.64 | 0.629 | tt | 0.621 to 0.629 | ones | met |
+| ones_fraction_neg | 0.36 to 0.39 | 0.371 | tt | 0.371 to 0.379 | ones | met |
+| power | at most 5.4 mW | 5.18 mW | tt | | ones | met |
+| pm_ota | at least 55 deg | 60.1 deg | ff_cold | 60.1 to 67.6 | ota_loop | met |
+| pm_cm | at least 55 deg | 68.3 deg | ss_hot | 68.3 to 73.6 | cm_loop | met |
+| pm_cmfb | at least 55 deg | 76.5 deg | ff_cold | 76.5 to 83.6 | cmfb_loop | met |
+| pm_vc_buffer | at least 55 deg | 64.4 deg | ff_cold | 64.4 to 73.9 | vc_buffer | met |
+| drain_loop_pm (project row) | at least 55 deg | 87.2 deg | ss_hot | 87.2 to 87.7 | drain_loop | met |
+| startup | at most 50 us | no value | ss_hot | 4.3 to 15.9 us at the other corners | startup | open: reference on the tuning clamp |
+| ugf | -4 to +4 % | +13.3 % | ss_hot | -3.2 to +13.3 | ugf | open |
+| ugf_mismatch | -4 to +4 % | -34.7 % | ff_cold sample 8 | -34.7 to +4.2 (16 samples) | ugf | open |
+| gm_linearity | at most 0.5 % | 4.7 % | ff_cold | 2.5 to 4.7 | gm_lin | open |
+| gm_linearity_mismatch | at most 0.5 % | 8.1 % | ff_cold sample 8 | 2.1 to 8.1 (32 samples) | gm_lin | open |
+| noise | at most 70 uVrms | 138 uVrms | ff_cold, 85 C | 95 to 138 | noise | open |
+| sndr, model_agreement | | | | | | not built (model) |
+| logic_bench, logic_reset, flow_* | | | | | | not built (logic) |
+
+doc/sine_tt.png, made by `make plot` (scripts/plot_sine.py) from the sine run of the last
+sign-off, shows the states and a moving average of the bit stream against the input.
 
 ## Loop
 
@@ -102,7 +124,21 @@ and `signoff`; both make targets install numpy, matplotlib and pytest with pip f
 | `make` | the whole modulator on transistors at typical: ones and sine benches |
 | `make test` | what CI runs: the measurement tests, `signoff/pending`, then `signoff run` |
 
-RUNTIME_TABLE
+Run times of the whole sign-off on eight cores (2026-12-25), all cores busy:
+
+| bench | runs | minutes a run | note |
+|---|---|---|---|
+| gm_lin | 36 | 1.8 to 3.4 | 4.5 us tuning transient, then a DC sweep |
+| ugf | 20 | 2.2 to 3.4 | 7 us transient |
+| noise, cm_loop, drain_loop | 4 each | under 2.6 | tuning transient, then AC or noise |
+| ota_loop, cmfb_loop, vc_buffer | 4 each | under 0.1 | AC |
+| startup | 4 | 24.4 to 28.6 | whole modulator, 12 us reference and 16 us judged run, 1 ns step |
+| ones | 4 | 22.9 to 26.2 | whole modulator, 19 us, 0.5 ns step |
+| sine | 1 | 15.6 | whole modulator, 18 us, 0.5 ns step; starts last, with few cores busy |
+| all of CI | | 59 | the plan allows 30 minutes; over budget |
+
+A whole-modulator clock cycle costs 1.7 s of CPU with a few other runs on the machine and
+about 2.5 s with all cores busy, against the plan's 1.5 s (design notes, simulation cost).
 
 ## Open items
 

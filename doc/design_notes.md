@@ -220,8 +220,8 @@ for its 608 cycles, against the plan's 1.5 s a cycle. In a 2 us trial, device ev
 took 228 of 301 s, over 423 transistors; the kit's inv_8 predrivers, 16 parallel devices
 each, made 64 of them. The predrivers are now two fingered devices each, and the maximum
 step of the ones and sine runs is 0.5 ns instead of 0.25 ns (one bit in 256 moved at tt).
-Alone, the ones run then takes 17.1 min (1.7 s a cycle); with all eight cores busy, 25 min.
-The start-up runs (28 us) ran past the 30-minute time-out at 0.5 ns and now step at 1 ns,
+With a few other runs on the machine, the ones run then takes 17.1 min (1.7 s a cycle);
+with all eight cores busy, 23 to 26 min. The start-up runs (28 us) ran past the 30-minute time-out at 0.5 ns and now step at 1 ns,
 where only cycle averages are judged. The whole sign-off still takes about an hour on eight
 cores, twice the plan's budget; the ugf and gm_lin tuning transients take the first 20
 minutes.
