@@ -108,14 +108,14 @@ mid-range with `.ic` and read the loop after 4 us.
 
 **The switched capacitor did not settle at the slow corners.** With w=4 and w=8 switches,
 two in series moved Cs with a 4 ns time constant at ss_cold, and at the end of phi2 the
-plates were still 19 mV (4 %) short of vrefn. The loop took the missing charge for a larger
-resistor and tuned G1 low: ugf read -12.4 % at ss_cold (a trial of the bench with a
-toggling dac). Switches three
-times wider (w=12 and w=24, 1.3 ns) and phase inverters four times wider settle within
-3 mV at ss_hot. ugf now reads +1.6 % at tt, -0.3 % at ss_cold and -3.2 % at ff_cold, but
-+13.3 % at ss_hot (sign-off run, schematic), where a trial with the narrow switches had read
-+3.6 %: their settling error had been hiding an error of about +13 % at ss_hot. That error does not come from the VC2 clamp
-(a clamp at 410 mV gave the same figure) and is not traced yet; the ugf row stays open.
+plates were still 19 mV (4 %) short of vrefn. The loop took the missing charge for a
+larger resistor and tuned G1 low: ugf read -12.4 % at ss_cold (a trial of the bench with a
+toggling dac). Switches three times wider (w=12 and w=24, 1.3 ns) and phase inverters four
+times wider settle within 3 mV at ss_hot. ugf now reads +1.6 % at tt, -0.3 % at ss_cold
+and -3.2 % at ff_cold, but +13.3 % at ss_hot (sign-off run, schematic), where a trial with
+the narrow switches had read +3.6 %: their settling error had been hiding an error of
+about +13 % at ss_hot. That error does not come from the VC2 clamp (a clamp at 410 mV gave
+the same figure) and is not traced yet; the ugf row stays open.
 
 **Quad-to-quad mismatch is larger than budgeted.** Two w=16 l=8 quads at dVC 0.2 V differ
 in G by sigma 1.07 % (30 fixed-seed samples, tt), against the 0.5 mV (0.3 %) of the plan.
@@ -221,7 +221,7 @@ took 228 of 301 s, over 423 transistors; the kit's inv_8 predrivers, 16 parallel
 each, made 64 of them. The predrivers are now two fingered devices each, and the maximum
 step of the ones and sine runs is 0.5 ns instead of 0.25 ns (one bit in 256 moved at tt).
 With a few other runs on the machine, the ones run then takes 17.1 min (1.7 s a cycle);
-with all eight cores busy, 23 to 26 min. The start-up runs (28 us) ran past the 30-minute time-out at 0.5 ns and now step at 1 ns,
-where only cycle averages are judged. The whole sign-off still takes about an hour on eight
-cores, twice the plan's budget; the ugf and gm_lin tuning transients take the first 20
-minutes.
+with all eight cores busy, 23 to 26 min. The start-up runs (28 us) ran past the 30-minute
+time-out at 0.5 ns and now step at 1 ns, where only cycle averages are judged. The whole
+sign-off still takes about an hour on eight cores, twice the plan's budget; the ugf and
+gm_lin tuning transients take the first 20 minutes.
