@@ -1,8 +1,9 @@
 # Waitune: 2nd-order 1-bit CT delta-sigma modulator, SKY130
 CONFIG := signoff/waitune.toml
 PYTHON ?= python3
+SHELL := bash
 
-.PHONY: all deps modulator test pytest signoff pending vth plot
+.PHONY: all deps modulator test pytest signoff pending vth plot crossings
 
 all: modulator
 
@@ -11,9 +12,12 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib pytest
 
 # whole modulator on transistors at typical
+# A row that signoff/pending lists as not built yet does not stop this job; any other
+# open row, or a run that fails, does.
 modulator: deps
-	signoff sim $(CONFIG) ones --corner tt
-	signoff sim $(CONFIG) sine --corner tt
+	mkdir -p build
+	signoff sim $(CONFIG) ones sine --corner tt --out build/modulator | tee build/modulator.log; \
+		$(PYTHON) scripts/main_job.py build/modulator.log signoff/pending $${PIPESTATUS[0]}
 
 # what CI runs
 test: deps pytest pending signoff
@@ -36,4 +40,15 @@ plot:
 vth:
 	for corner in tt ss_cold ss_hot ff_cold; do \
 		signoff sim $(CONFIG) vth --corner $$corner --schematic; \
+	done
+
+# each block's shortest bench at the crossings of benches/crossings.toml, outside CI;
+# every run is logged, a missed row does not stop the others
+CROSSINGS := ss_cold_1v9 ff_hot_1v7 ss_cold_rc_low ss_hot_rc_low ff_cold_rc_high
+CROSSING_BENCHES := gm_lin cm_loop ota_loop cmfb_loop vc_buffer drain_loop ugf dead_state
+crossings:
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+			--out build/crossings/$$corner | tee build/crossings/$$corner.log; \
 	done

@@ -5,14 +5,16 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from waitune_meas.waveform import average, bits, fraction_of_ones, read_wrdata  # noqa: E402
+from waitune_meas.waveform import (average, bits, drawn_power, fraction_of_ones,  # noqa: E402
+                                   read_wrdata, source_power)
 
 PERIOD = 31.25e-9
 SETTLE, COUNT = 32, 256
 POSITIVE_START = 2e-6 - SETTLE * PERIOD      # 32 cycles of tuning and start-up first
 NEGATIVE_START = 10e-6                       # input steps here
+VREFP, VREFN, VCM = 1.45, 0.95, 1.20         # the bench's sources
 
-NAMES = ["dout", "idd", "x1p", "x1n", "x2p", "x2n", "s1p", "s1n"]
+NAMES = ["dout", "idd", "irefp", "irefn", "icm", "x1p", "x1n", "x2p", "x2n", "s1p", "s1n"]
 
 
 def main():
@@ -27,8 +29,13 @@ def main():
         print(f"fraction_{name} = {fraction_of_ones(stream):.5f}")
         windows[name] = (first, first + COUNT * PERIOD)
 
-    power = np.mean([-average(time, wave["idd"], *w) * vdd for w in windows.values()])
-    print(f"power_mw = {power * 1e3:.4f}")
+    sources = {"vdd": (vdd, "idd"), "vrefp": (VREFP, "irefp"), "vrefn": (VREFN, "irefn"),
+               "vcm": (VCM, "icm")}
+    powers = {name: source_power(time, volts, wave[column], list(windows.values()))
+              for name, (volts, column) in sources.items()}
+    for name, power in powers.items():
+        print(f"power_{name}_mw = {power * 1e3:.5g}")
+    print(f"power_mw = {drawn_power(powers) * 1e3:.4f}")
 
     inside = np.zeros_like(time, dtype=bool)
     for start, stop in windows.values():

@@ -8,7 +8,7 @@ xtune vrefp vrefn vc1 vc2 phi1 phi2 vsum vc2ref vtop vgc vat vbn ib6 ib7 ib8 vdd
 
 * LOOP FILTER
 xint1 inp inn d1p d1n x1p x1n s1p s1n vcm vc1 vc2 vsum vtop vgc vbn ib0 ib4 vdd vss wt_int1
-xint2 x1p x1n d2p d2n x2p x2n vcm2 vc1 vc2 vsum vtop vgc vbn ib1 ib5 vdd vss wt_int2
+xint2 x1p x1n d2p d2n x2p x2n vcm2 vcm vc1 vc2 vsum vtop vgc vbn ib1 ib5 vdd vss wt_int2
 
 * QUANTISER AND DAC
 xcomp x2p x2n d2p d2n clk q qb vdd vss wt_comp

@@ -1,5 +1,5 @@
 * second integrator: two units from x1, two on the dac, C2
-.subckt wt_int2 x1p x1n dacp dacn x2p x2n vocm vc1 vc2 vsum vtop vgc vbn ibo ibc vdd vss
+.subckt wt_int2 x1p x1n dacp dacn x2p x2n vocm vcm vc1 vc2 vsum vtop vgc vbn ibo ibc vdd vss
 * INPUT AND DAC CELLS, units at one eighth of int1
 xa1 da db x1p x1n vc1 vc2 vss wt_quad w=2 l=8
 xa2 da db x1p x1n vc1 vc2 vss wt_quad w=2 l=8
@@ -17,4 +17,12 @@ xc2p x2p s2n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc2n x2n s2p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcws2p s2p vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcws2n s2n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* START-UP PULL
+* With x1 on a rail the int2 quads take more than the top sources give, the cascodes
+* starve, and the base sinks hold s2p and s2n at ground with the OTA input pair off. That
+* state is stable. Each follower sources current only below about 0.65 V, and sits 0.2 V
+* under threshold at the 0.85 V operating point.
+xpullp vdd vcm s2p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpulln vdd vcm s2n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends

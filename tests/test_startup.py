@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from waitune_meas.startup import settle
+from waitune_meas.startup import recovery, settle, steady
 from waitune_meas.waveform import MeasurementError
 
 PERIOD = 1e-6
@@ -65,3 +65,72 @@ def test_stuck_common_mode_fails_even_when_both_runs_agree():
     ref_time, ref = record(cm_shift=-0.2)
     with pytest.raises(MeasurementError):
         settle(ref_time, ref, ref_time, ref, PERIOD, DESIGN, final_cycles=10)
+
+
+# RECOVERY FROM A STUCK STATE
+
+def stuck_then_running(release=3e-6, stop=10e-6, sum2_stuck=0.0):
+    time = np.linspace(0, stop, int(stop / PERIOD) * 50 + 1)
+    running = time >= release
+    wave = {}
+    for pair, level, stuck in (("x1", 1.2, 1.2), ("s1", 0.85, 0.7), ("x2", 0.85, 0.0),
+                               ("s2", 0.85, sum2_stuck)):
+        cm = np.where(running, level, stuck)
+        swing = np.where(running, 0.02, 0.95 if pair == "x1" else 0.0)
+        wave[pair + "p"] = cm + swing
+        wave[pair + "n"] = cm - swing
+    return time, wave
+
+
+def test_recovery_time_of_a_released_state():
+    time, wave = stuck_then_running(release=3e-6)
+    times, worst = recovery(time, wave, [0, 1] * 32, PERIOD, DESIGN)
+    assert worst == pytest.approx(3e-6, abs=1.01 * PERIOD)
+    assert times["sum2_cm"] == worst and times["x1"] == worst
+    later_time, later = stuck_then_running(release=6e-6)
+    assert recovery(later_time, later, [0, 1] * 32, PERIOD, DESIGN)[1] > worst
+
+
+def test_recovery_picks_the_slowest_quantity():
+    time, wave = stuck_then_running(release=2e-6)
+    wave["s2p"] = np.where(time < 7e-6, 0.4, wave["s2p"])
+    wave["s2n"] = np.where(time < 7e-6, 0.4, wave["s2n"])
+    times, worst = recovery(time, wave, [1, 0] * 32, PERIOD, DESIGN)
+    assert worst == times["sum2_cm"] == pytest.approx(7e-6, abs=1.01 * PERIOD)
+    assert times["x1"] < worst
+
+
+def test_a_state_that_stays_stuck_fails():
+    time, wave = stuck_then_running(release=20e-6)
+    with pytest.raises(MeasurementError):
+        recovery(time, wave, [0, 1] * 32, PERIOD, DESIGN)
+
+
+def test_a_stuck_bit_stream_fails():
+    time, wave = stuck_then_running(release=2e-6)
+    with pytest.raises(MeasurementError):
+        recovery(time, wave, [1] * 64, PERIOD, DESIGN)
+    with pytest.raises(MeasurementError):
+        recovery(time, wave, [0] * 60 + [1] * 4, PERIOD, DESIGN)
+
+
+# STEADY END OF A SINGLE RUN
+
+def test_a_settled_run_is_steady():
+    time, wave = record(tau_vc2=2e-6, tau_cm=1e-6, stop=60e-6)
+    steady(time, wave, PERIOD, final_cycles=10)
+
+
+def test_a_run_still_moving_is_not_steady():
+    time, wave = record(tau_vc2=30e-6, stop=60e-6)
+    with pytest.raises(MeasurementError):
+        steady(time, wave, PERIOD, final_cycles=10)
+    time, wave = record(tau_vc2=1e-6, tau_cm=25e-6, stop=60e-6)
+    with pytest.raises(MeasurementError):
+        steady(time, wave, PERIOD, final_cycles=10)
+
+
+def test_steady_needs_two_windows():
+    time, wave = record(stop=15e-6)
+    with pytest.raises(MeasurementError):
+        steady(time, wave, PERIOD, final_cycles=10)

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from waitune_meas.waveform import (MeasurementError, average, bits, cycle_average,
-                                   fraction_of_ones, gain_db, read_wrdata, settling_time,
-                                   tone_amplitude)
+                                   drawn_power, fraction_of_ones, gain_db, read_wrdata,
+                                   settling_time, source_power, tone_amplitude)
 
 FS = 32e6
 TONE = 62.5e3
@@ -158,3 +158,33 @@ def test_read_wrdata_rejects_missing_and_garbled(tmp_path):
     text.write_text("time v\n0 1\n")
     with pytest.raises(MeasurementError):
         read_wrdata(text, ["a"])
+
+
+# SOURCE POWER
+
+def test_source_power_sign_and_windows():
+    time = np.linspace(0, 2, 2001)
+    current = np.where(time < 1, -2e-3, -4e-3)        # into n+, so the source delivers
+    assert source_power(time, 1.8, current, [(0, 1)]) == pytest.approx(3.6e-3, rel=1e-3)
+    assert source_power(time, 1.8, current, [(1, 2)]) == pytest.approx(7.2e-3, rel=1e-3)
+    both = source_power(time, 1.8, current, [(0, 1), (1, 2)])
+    assert both == pytest.approx(5.4e-3, rel=1e-3)
+    assert source_power(time, 1.8, -current, [(0, 1)]) == pytest.approx(-3.6e-3, rel=1e-3)
+
+
+def test_drawn_power_adds_sources_and_skips_an_absorbing_one():
+    assert drawn_power({"vdd": 5e-3, "vrefp": 1e-4, "vrefn": -6e-5}) == pytest.approx(5.1e-3)
+    assert drawn_power({"vrefn": -6e-5, "vrefp": 1e-4, "vdd": 5e-3}) == pytest.approx(5.1e-3)
+    assert drawn_power({"vdd": 5e-3, "vrefp": 2e-4}) == pytest.approx(5.2e-3)
+
+
+def test_power_rejects_missing_and_garbled():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasurementError):
+        source_power(time, 1.8, np.zeros_like(time), [])
+    with pytest.raises(MeasurementError):
+        source_power(time, 1.8, np.zeros_like(time), [(0, 2)])
+    with pytest.raises(MeasurementError):
+        drawn_power({})
+    with pytest.raises(MeasurementError):
+        drawn_power({"vdd": float("nan")})

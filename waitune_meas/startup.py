@@ -1,4 +1,4 @@
-"""Start-up settling, judged against a steady reference run of the same circuit."""
+"""Start-up settling, judged against the steady end of the run."""
 import numpy as np
 
 from .waveform import MeasurementError, cycle_average, settling_time
@@ -14,6 +14,27 @@ def final_value(time, value, period, span):
     """Mean of the last whole periods covering span seconds."""
     ends, means = cycle_average(time, value, period, start=time[-1] - span)
     return float(np.mean(means))
+
+
+def steady(time, wave, period, final_cycles=64):
+    """Raise unless the run is steady at its end.
+
+    The mean over the last final_cycles periods and the mean over the final_cycles
+    before them must agree within half of each quantity's tolerance, so a loop still
+    moving at the end of the run, which its own last sample would hide, fails.
+    """
+    span = final_cycles * period
+    if time[-1] - 2 * span < time[0]:
+        raise MeasurementError("record shorter than two final windows")
+    pairs = {"vc2": wave["vc2"], **common_modes(wave)}
+    for name, value in pairs.items():
+        last = final_value(time, value, period, span)
+        ends, means = cycle_average(time, value, period, start=time[-1] - 2 * span)
+        before = float(np.mean(means[:final_cycles]))
+        tolerance = TUNING_TOLERANCE * last if name == "vc2" else CM_TOLERANCE
+        if abs(last - before) > 0.5 * tolerance:
+            raise MeasurementError(
+                f"{name} still moving at the end: {before:.4f} V, then {last:.4f} V")
 
 
 def common_modes(wave):
@@ -53,5 +74,29 @@ def settle(ref_time, ref, ramp_time, ramp, period, design, final_cycles=64):
     times = {}
     for name, (value, final, tolerance) in targets.items():
         ends, means = cycle_average(ramp_time, value, period)
+        times[name] = settling_time(ends, means, final, tolerance)
+    return times, max(times.values())
+
+
+RECOVERY_SWING = 0.5      # V, cycle-averaged x1 at zero input, well inside full scale
+TOGGLE = (0.3, 0.7)       # fraction of ones at zero input once the loop runs
+
+
+def recovery(time, wave, bit_stream, period, design):
+    """Time from which the loop has left a stuck state, in seconds.
+
+    Every common mode must stay within DESIGN_WINDOW of its design value and the
+    cycle-averaged x1 within RECOVERY_SWING of zero, and bit_stream, taken at the end of
+    the record, must toggle. A record that ends outside any of these raises.
+    """
+    fraction = float(np.mean(bit_stream))
+    if not TOGGLE[0] <= fraction <= TOGGLE[1]:
+        raise MeasurementError(f"bit stream stuck: {fraction:.3f} ones at zero input")
+    targets = {name: (value, design[name], DESIGN_WINDOW)
+               for name, value in common_modes(wave).items()}
+    targets["x1"] = (wave["x1p"] - wave["x1n"], 0.0, RECOVERY_SWING)
+    times = {}
+    for name, (value, final, tolerance) in targets.items():
+        ends, means = cycle_average(time, value, period)
         times[name] = settling_time(ends, means, final, tolerance)
     return times, max(times.values())

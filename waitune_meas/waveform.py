@@ -114,3 +114,22 @@ def settling_time(ends, values, final, tolerance):
             f"tolerance {tolerance:.4g}")
     outside = np.nonzero(error > tolerance)[0]
     return float(ends[0] if outside.size == 0 else ends[outside[-1] + 1])
+
+
+def source_power(time, volts, current, windows):
+    """Power a source delivers, averaged over the windows; ngspice's i(v) flows into n+."""
+    if not windows:
+        raise MeasurementError("no windows to average power over")
+    return float(np.mean([-volts * average(time, current, *w) for w in windows]))
+
+
+def drawn_power(powers):
+    """Total power the IP draws from its sources. A source that absorbs power counts as
+    zero: vrefn takes back the charge that vrefp gives the dac lines, and the IP draws
+    nothing from it."""
+    if not powers:
+        raise MeasurementError("no sources")
+    values = np.array(list(powers.values()), dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"non-finite source power in {powers}")
+    return float(np.sum(np.clip(values, 0.0, None)))

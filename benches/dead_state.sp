@@ -1,0 +1,42 @@
+dead_state: whole modulator released from the state with int2's summing nodes at ground
+.include $ROOT/cells/wt_int1.spice
+.include $ROOT/cells/wt_int2.spice
+.include $ROOT/cells/waitune.spice
+
+* SUPPLY, REFERENCES, ZERO INPUT
+vdd vdd 0 {vdd}
+vcm vcms 0 1.2
+rcm vcms vcm 1k
+vrp vrps 0 1.45
+rrp vrps vrefp 50
+vrn vrns 0 0.95
+rrn vrns vrefn 50
+rip vcm inp 100
+rin vcm inn 100
+
+* CLOCKS, 100 ps edges through 50 ohm
+vclk clks 0 pulse(0 {vdd} 0 100p 100p 15.525n 31.25n)
+rclk clks clk 50
+vp1 p1s 0 pulse(0 {vdd} 1n 100p 100p 12.425n 31.25n)
+rp1 p1s phi1 50
+vp2 p2s 0 pulse(0 {vdd} 16.625n 100p 100p 12.425n 31.25n)
+rp2 p2s phi2 50
+
+xdut inp inn vcm vrefp vrefn clk phi1 phi2 dout vdd 0 waitune
+
+* KLU runs this transient about 15 % faster than the default solver with the same bits.
+.options klu
+
+* STUCK STATE
+* An operating point at ff_cold lands here without help: int1 on its rails, int2's
+* summing nodes and outputs at ground. The bench holds it for the operating point and
+* releases it at t = 0.
+.ic v(xdut.xint2.s2p)=0 v(xdut.xint2.s2n)=0 v(xdut.x2p)=0 v(xdut.x2n)=0 v(xdut.x1p)=0 v(xdut.x1n)={vdd}
+
+.control
+set num_threads=1
+save v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.s1p) v(xdut.s1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint2.s2p) v(xdut.xint2.s2n) v(xdut.vsum) v(xdut.vcm2)
+tran 0.1n 4.5u 0 1n
+wrdata dead_state.txt v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.s1p) v(xdut.s1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint2.s2p) v(xdut.xint2.s2n) v(xdut.vsum) v(xdut.vcm2)
+.endc
+.end

@@ -152,10 +152,15 @@ than the 20 uA their cm loop was centred on, and the trim ran out of range. The 
 loop was scaled from 0.7 to 1.2.
 
 **A dead operating point at ff_cold.** Started from an operating point, the whole modulator
-at ff_cold settles with int2's summing nodes and outputs at ground and int1 on a rail.
-From a 1 us supply ramp it starts normally. The start-up bench's reference run therefore
-uses a slower ramp instead of an operating point. The state itself is not removed yet; a
-start-up pull on the summing nodes is the likely fix.
+at ff_cold settles with int1 on its rails (x1p 0 V, x1n 1.89 V) and int2's summing nodes
+and outputs at ground. With x1 on a rail the int2 quads draw more than their top sources
+give, the cascodes starve, and the base sinks hold the summing nodes at ground with the OTA
+pair off, so no bit reaches the dac. Released from that state, the unchanged circuit was
+still there 3 us later (dead_state, ff_cold). Each int2 summing node now has a follower
+from vdd with its gate on vcm, which sources current only below about 0.65 V and sits
+0.2 V under threshold at the operating point. From the same state the modulator now
+recovers in 1.1 us at ss_cold and ss_hot (dead_state, schematic), and the project row
+dead_state_recovery (at most 3 us) holds it.
 
 **int2's summing-node common mode wanders with the bit pattern.** After start-up, the
 cycle-averaged common mode of the int2 summing nodes moves by up to 16 mV around its final
@@ -222,6 +227,14 @@ each, made 64 of them. The predrivers are now two fingered devices each, and the
 step of the ones and sine runs is 0.5 ns instead of 0.25 ns (one bit in 256 moved at tt).
 With a few other runs on the machine, the ones run then takes 17.1 min (1.7 s a cycle);
 with all eight cores busy, 23 to 26 min. The start-up runs (28 us) ran past the 30-minute
-time-out at 0.5 ns and now step at 1 ns, where only cycle averages are judged. The whole
+time-out at 0.5 ns and now step at 1 ns, where only cycle averages are judged.
+
+**The start-up bench ran the modulator twice.** A 12 us reference run with a slower ramp
+gave the final values for the 16 us judged run, so the bench cost 28 us of whole-modulator
+transient a corner, the largest share of the sign-off. It is now one 20 us run from the
+1 us ramp. The final values are means over its last 64 cycles, and the run fails unless
+they agree with the 64 cycles before them within half of each tolerance, so a loop still
+moving at the end is caught without a second run. The clamp and design-window checks on
+the final values stay. The whole-modulator decks use the KLU solver. The whole
 sign-off still takes about an hour on eight cores, twice the plan's budget; the ugf and
 gm_lin tuning transients take the first 20 minutes.
