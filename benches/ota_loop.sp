@@ -34,7 +34,7 @@ xq2 vdrain vdrain x1p x1n vc1 vc2 0 wt_quad w=2 l=8
 xq3 vdrain vdrain x1p x1n vc1 vc2 0 wt_quad w=2 l=8
 
 * INT2
-xota2 g2p g2n x2p x2n vocm2 ib2 vdd2 0 wt_ota
+xota2 g2p g2n x2p x2n vocm2 ib2 vdd2 0 wt_ota no=8
 vt2p g2p s2p dc 0 ac 1
 vt2n g2n s2n dc 0 ac 1 180
 it2p 0 s2p dc 0 ac 0

@@ -1,10 +1,10 @@
-.subckt wt_ota inp inn outp outn vocm ib vdd vss cc_w=18.5 cc_l=18.5 rz_l=2.75
+.subckt wt_ota inp inn outp outn vocm ib vdd vss cc_w=18.5 cc_l=18.5 rz_l=2.75 nt=8 no=20
 
 * BIAS
 * ib termination, 5 uA unit device
 xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* input tail, 8 units for 40 uA
-xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+* input tail, nt units of 5 uA
+xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={nt}
 * fixed load bias, 1 unit
 xmpn pbias ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * fixed load diode, 5 uA, mirrored 1:2
@@ -27,9 +27,9 @@ xm4f o1p pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16
 * driver, vdsat 0.1 V for 1.5 V out at 1.7 V supply
 xm5 outp o1n vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.3 ad=29 as=29 pd=200.58 ps=200.58
 xm6 outn o1p vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.3 ad=29 as=29 pd=200.58 ps=200.58
-* sink, 20 units for 100 uA
-xm7 outp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20
-xm8 outn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20
+* sink, no units of 5 uA; int1 needs 100 uA for the dac's G1 x 1 V through C1
+xm7 outp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={no}
+xm8 outn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={no}
 
 * COMPENSATION
 * Rz (3.7 kohm, about 6/gm of the driver) moves the zero into the left half

@@ -198,6 +198,14 @@ near 15 MHz on the CMFB diode node. Smaller loads, half of them on a fixed bias,
 **int1 swing.** A 60 um output driver lost gain above +0.28 V at ss_cold (0.21 V across the
 driver). It was widened to 100 um and the compensation retuned.
 
+**Power was counted from vdd alone.** The dac lines and Cs take their charge from vrefp
+and return it to vrefn, so the ones bench now reads every source the IP draws on. At tt
+it read 5.184 mW from vdd, 0.154 mW from vrefp, 0 from vcm, and vrefn absorbed 0.101 mW
+(ones, tt, schematic), 5.34 mW in all against 5.4 mW. A source that absorbs power counts
+as zero. int2's OTA had int1's 100 uA output sinks, though its peak current through C2
+is about 24 uA. Its sinks are now 40 uA a side, which saves 0.22 mW, and its loop still
+has 80 to 87 degrees of margin (ota_loop, int2 load, four corners).
+
 **Latched state.** If the summing-node common mode follows the output common mode at DC,
 the OTA has a stable state with outputs near 0 V and the input pair off. In the modulator
 the summing nodes have their own cm loop.
