@@ -30,9 +30,9 @@ einp inps vcm dif 0 0.5
 einn inns vcm dif 0 -0.5
 rip inps inp 100
 rin inns inn 100
-xin da db inp inn vc1 vc2 0 wt_quad w=16 l=8
-xd1 da db vcm vcm vc1 vc2 0 wt_quad w=16 l=8
-xd2 da db vcm vcm vc1 vc2 0 wt_quad w=16 l=8
+xin da db inp inn vc1 vc2 0 wt_quad w={2.5*16} l={2.5*8}
+xd1 da db vcm vcm vc1 vc2 0 wt_quad w={2.5*16} l={2.5*8}
+xd2 da db vcm vcm vc1 vc2 0 wt_quad w={2.5*16} l={2.5*8}
 xf da db s1n s1p vtop vgc vdd 0 wt_fold wt=537 wc=91
 vsp s1p sump 0
 vsn s1n sumn 0

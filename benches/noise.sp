@@ -60,9 +60,27 @@ reset
 op
 let x1 = v(x1p) - v(x1n)
 echo "x1_op_v = $&x1"
+let idd = -i(vdd)*1e6
+echo "idd_ua = $&idd"
+let topa = v(vdd) - v(xint1.xf.ta)
+let dsa = v(xint1.xf.ta) - v(xint1.da)
+let dsb = v(xint1.xf.tb) - v(xint1.db)
+let trim = v(xint1.xcm.rka)
+let base = v(xint1.xcm.rsa)
+let gtrim = v(xint1.xcm.vtrim)
+echo "headroom: top source poly $&topa V, top sd $&dsa and $&dsb V"
+echo "headroom: trim poly $&trim V, base poly $&base V, vtrim $&gtrim V"
+let sums = (v(s1p) + v(s1n))/2
+let drains = (v(xint1.da) + v(xint1.db))/2
+let vt = v(vtop)
+let rd = (v(xtune.da) + v(xtune.db))/2
+echo "headroom: summing nodes $&sums V, int1 drains $&drains V, replica drains $&rd V, vtop $&vt V"
 noise v(x1p,x1n) vd dec 20 1k 250k 1
 setplot noise2
 let vn = inoise_total*1e6
 echo "vn_uvrms = $&vn"
+* per-device noise for post_noise.py
+set filetype=ascii
+write noise_split.raw
 .endc
 .end

@@ -79,7 +79,7 @@ sign-off, shows the states and a moving average of the bit stream against the in
 
 | cell | contents |
 |---|---|
-| wt_quad | four nfet_01v8_lvt, w=16 l=8 in int1 and the replica, w=2 l=8 in int2 |
+| wt_quad | four nfet_01v8_lvt, w=40 l=20 in int1 and the replica, w=2 l=8 in int2 |
 | wt_fold | degenerated PMOS top sources and PMOS cascodes from the quad drains to a summing node |
 | wt_cmloop | summing-node common-mode loop: sense pair, trimmed sinks, base sinks |
 | wt_ota | two-stage Miller OTA, resistive-sense CMFB |
@@ -110,7 +110,7 @@ pfet_01v8_lvt at w=24 l=0.5:
 
 The quad's lowest overdrive is vcm - 0.25 V - VC2 - Vt(VSB = VC2). The quad drains sit
 0.55 V below vdd (the drain loop's target), so a quad device stays saturated down to
-vdd = 1.7 V at ss_cold. The PMOS top sources need 0.2 V across their degeneration plus
+vdd = 1.7 V at ss_cold. The PMOS top sources need about 0.3 V across their degeneration plus
 their own saturation voltage inside that 0.55 V, which is why every PMOS in the signal
 path is an lvt device.
 

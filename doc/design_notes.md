@@ -163,6 +163,108 @@ value at ss_cold, with the x1 swing and the dac pattern. The start-up figure at 
 (about 15 us) is therefore the time of the last excursion past 10 mV, not a slow start.
 More low-frequency gain in int2's cm loop is the fix; it is not made yet.
 
+## Noise
+
+Figures in this section are from the noise bench at 85 C, the row's temperature, unless
+another bench or temperature is named. At 85 C the ss_cold and ss_hot runs share process
+and supply, so they give the same figure. The bench prints each block's share of the
+input-referred noise, summed in power over the devices of ngspice's noise2 plot, and it
+fails if the shares miss the total by more than 1 % in power.
+
+**The first cut read 95 to 138 uVrms.** The split of the first cut, in uVrms:
+
+| corner | total | input quad | dac quads | top sources | cm sinks | VC buffers | rest |
+|---|---|---|---|---|---|---|---|
+| tt | 112.9 | 41.8 | 71.8 | 54.8 | 44.3 | 15.3 | 24.9 |
+| ss_hot, ss_cold | 95.4 | 35.4 | 58.8 | 44.7 | 34.8 | 13.2 | 31.2 |
+| ff_cold | 138.0 | 51.4 | 87.6 | 68.9 | 57.2 | 18.2 | 18.9 |
+
+The cascodes and the OTA were under 6 uV. Flicker led in the quads, in the top sources
+(l=0.5 with 0.18 V across the poly) and in the sinks, whose gm R was near 1. The quads'
+thermal noise (39 uV at tt, 47 uV at ff_cold) does not fall with area at a fixed W/L, so
+it is a floor for every attempt below.
+
+**Attempt 1: 4x quad area, longer top sources, degenerated sinks.** Every int1 quad and the
+replica went to w=32 l=16. Each top source became two w=wt l=1 devices over 0.29 V of
+poly. The base sinks went to l=8 at the diode's W/L, and the trim sinks to w=6s with about
+0.4 V of poly at ff_cold. The bench read 71.3 uVrms at tt and 85.1 at ff_cold. At ff_cold
+the quads gave 62.7, the top sources 41.5 (35 of it poly thermal noise), the sinks 32.4,
+the VC buffers 15.8 and the rest 16.9. pm_cm at ss_hot fell from 68.3 to 61.3 degrees
+(cm_loop), because the trim gates and their degeneration put a slower pole on vtrim, so
+the trim sinks were not made any larger.
+
+**Attempt 2: 0.39 V across the top-source poly.** The top sources fell to 28.3 uV at tt,
+but the total rose to 130.5 uVrms at tt and 107.8 at ff_cold. The rest grew to 113 uV
+(bias core, vbn and vgc references). One int1 top device was left with 0.21 V at tt, so
+the two sides no longer had the same gain from vtop, and noise on vtop reached the input
+as a differential signal. The drain loop read 27 dB at DC (drain_loop, tt). The poly went
+back to l=8.4.
+
+**Attempt 3: 6.25x quad area.** Every int1 quad and the replica went to w=40 l=20 (the
+kit's bin ends at l=20.2 um), with the rest as in attempt 1:
+
+| corner | total | input quad | dac quads | top sources | cm sinks | VC buffers | rest |
+|---|---|---|---|---|---|---|---|
+| tt | 61.8 | 24.1 | 36.3 | 30.7 | 23.1 | 11.5 | 17.6 |
+| ss_hot, ss_cold | 52.3 | 20.6 | 30.4 | 25.4 | 18.3 | 10.1 | 17.3 |
+| ff_cold | 75.6 | 29.2 | 44.9 | 38.9 | 30.5 | 14.0 | 14.0 |
+
+The row was met at tt, ss_hot and ss_cold and still missed at ff_cold. The quads' thermal
+noise (about 43 uV) and the top-source poly (about 35 uV) were left there, and neither
+falls with area. This was the third attempt, so the row stays open.
+
+**The top-source poly left no headroom at ss_cold.** The noise bench run at ss_cold, -20 C
+(not the row's temperature) showed 0.36 V across the poly and only 0.025 and 0.048 V across
+the int1 top devices, against 0.24 V and 0.14 and 0.21 V in the first cut. At ss_cold the
+drain loop holds the drains only 0.43 V below vdd, and the poly's resistance is at its
+highest. The drain loop pulled vtop down to 0.33 V and the top devices of int1 and the
+replica went into triode. A poly of l=5.5 still left 0.10 V, so the poly went back to the
+first cut's l=4.4 (0.17 V at 85 C). This is a headroom fix, not an attempt on the noise
+row. The circuit as committed reads:
+
+| corner | total | input quad | dac quads | top sources | cm sinks | VC buffers | rest |
+|---|---|---|---|---|---|---|---|
+| tt | 64.1 | 24.2 | 36.5 | 38.6 | 23.2 | 11.4 | 6.7 |
+| ss_hot, ss_cold | 66.3 | 20.4 | 29.9 | 31.5 | 17.9 | 10.0 | 40.9 |
+| ff_cold | 80.1 | 29.2 | 44.9 | 48.8 | 30.6 | 13.9 | 3.9 |
+
+At ss_hot the rest (bias core, vbn and vgc references) rose from 17 to 41 uV when the poly
+went back, which is not traced, and that corner keeps only 3.7 uV of margin. The remedies
+left at ff_cold are chopping the int1 quads and a lower quad current for the same G. A
+top-source degeneration that follows the drain headroom over temperature would bring back
+the figures of attempt 3.
+
+**Bias noise dominates the noise bench at -20 C.** At ss_cold, -20 C the bench reads 491
+uVrms on the first cut and 715 uVrms with l=5.5 poly, nearly all of it from the bias core
+(xbias.xm1 alone 479 uV) and from the vbn and vgc references. That noise is common to both
+sides and reaches the input through the top sources and sinks. The row is judged at 85 C,
+and this has not been traced further.
+
+**Longer quads lower K.** At a fixed W/L the tuned dVC rose with the quad length, from 0.278
+to 0.292 V (l=16) and 0.311 V (l=20) at tt. At ss_hot it reached 0.349 V, past
+the 320 mV clamp. The planned 30 % rise in K moves the tuned range back down.
+
+**VC buffer margin with the larger quads.** The 6.25x quads put several times the source
+capacitance on the VC lines, and the VC2 buffer's margin fell to 44 degrees at ff_cold
+(vc_buffer). The feedback capacitor went from 2.5 to 3.6 pF, which gives 60.4 to 75.0
+degrees over the corners. The output impedance at 1 MHz is 4.2 to 12.2 ohm.
+
+**Supply current of the sizing steps.** The noise bench's vdd current (bias, VC buffers,
+tuning loop and int1) at tt, 85 C:
+
+| circuit | vdd current |
+|---|---|
+| first cut | 2147.5 uA |
+| attempt 1 | 2104.8 uA |
+| attempt 2 | 2104.7 uA |
+| attempt 3 | 2072.8 uA |
+| as committed | 2070.9 uA |
+
+At tt, 27 C the committed circuit draws 2286.9 uA against 2343.9 uA on the first cut, 57 uA
+less. The saving has not been split by block. The larger dac switches and drivers add
+about 39 uA at a bit activity of one half (dac_settle). The ones, sine and start-up runs
+were not repeated.
+
 ## Benches
 
 **Unity-feedback benches latched.** The ugf, noise and cm_loop benches close x1 back onto
@@ -209,6 +311,24 @@ overdrive and gives 0.29 to 0.35.
 
 **Regular PMOS switch at 0.95 V.** At ss_cold a regular pfet_01v8 is nearly off at 0.95 V
 (48 kohm for 10 um). The vrefn switches are pfet_01v8_lvt.
+
+**The dac lines were too slow for the larger quads.** At 6.25x the quad area a dac line carries
+about 19 pF. On the first cut (w=100 switches) the lines settled with 0.20 to 0.28 ns and
+crossed within 46 to 60 ps (dac_settle, tt and ss_cold). With a 4x quad load and the same
+switches the time constant was 0.99 ns at ss_cold. The int1 switches went to w=400 and the
+line drivers to wp=192 wn=96, which gives 0.24 to 0.41 ns over the corners (0.41 ns at
+ss_cold). With the predrivers scaled by 4 as well, the line edges crossed 210 ps apart at
+ss_cold, because the falling line lagged. The skew passed through zero as the predriver
+pmos went from 8 to 24 um (238, 32 and 137 ps), so the pmos is 16 um, and the lines cross
+within 14 to 32 ps at every corner. The flop, drivers and switches draw 110 uA from vdd at
+tt with a new bit every cycle, against 31 uA on the first cut.
+
+**The references cannot deliver the dac charge.** With the modulator benches' 50 ohm in
+each reference and the chip's 7.2 pF of decoupling a line, the lines settle with 1.65 to
+1.84 ns (tau_ref_ns of dac_settle), against 0.68 to 0.76 ns on the first cut. Each edge
+takes about 9.5 pC from a reference, which the decoupling cannot hold. The judged figure
+holds the references stiff, so that it rates the switches and drivers. The reference path
+is not sized yet.
 
 **ngspice time step.** A second `tran` with a smaller step than the first failed on a clock
 edge with "timestep too small". Every `tran` of a deck uses the same step.
