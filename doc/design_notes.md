@@ -195,9 +195,9 @@ the trim sinks were not made any larger.
 
 **Attempt 2: 0.39 V across the top-source poly.** The top sources fell to 28.3 uV at tt,
 but the total rose to 130.5 uVrms at tt and 107.8 at ff_cold. The rest grew to 113 uV
-(bias core, vbn and vgc references). One int1 top device was left with 0.21 V at tt, so
-the two sides no longer had the same gain from vtop, and noise on vtop reached the input
-as a differential signal. The drain loop read 27 dB at DC (drain_loop, tt). The poly went
+(bias core, vbn and vgc references). One int1 top device was left with 0.21 V at tt. The
+likely cause is that the two sides then no longer had the same gain from vtop, so noise
+on vtop reached the input as a differential signal. The drain loop read 27 dB at DC (drain_loop, tt). The poly went
 back to l=8.4.
 
 **Attempt 3: 6.25x quad area.** Every int1 quad and the replica went to w=40 l=20 (the
@@ -219,8 +219,9 @@ the int1 top devices, against 0.24 V and 0.14 and 0.21 V in the first cut. At ss
 drain loop holds the drains only 0.43 V below vdd, and the poly's resistance is at its
 highest. The drain loop pulled vtop down to 0.33 V and the top devices of int1 and the
 replica went into triode. A poly of l=5.5 still left 0.10 V, so the poly went back to the
-first cut's l=4.4 (0.17 V at 85 C). This is a headroom fix, not an attempt on the noise
-row. The circuit as committed reads:
+first cut's l=4.4 (0.17 V at 85 C), and the top devices keep 0.14 and 0.22 V at ss_cold,
+-20 C, as on the first cut. This is a headroom fix, not an attempt on the noise row. The
+circuit as committed reads:
 
 | corner | total | input quad | dac quads | top sources | cm sinks | VC buffers | rest |
 |---|---|---|---|---|---|---|---|
@@ -235,10 +236,10 @@ top-source degeneration that follows the drain headroom over temperature would b
 the figures of attempt 3.
 
 **Bias noise dominates the noise bench at -20 C.** At ss_cold, -20 C the bench reads 491
-uVrms on the first cut and 715 uVrms with l=5.5 poly, nearly all of it from the bias core
-(xbias.xm1 alone 479 uV) and from the vbn and vgc references. That noise is common to both
-sides and reaches the input through the top sources and sinks. The row is judged at 85 C,
-and this has not been traced further.
+uVrms on the first cut, 715 uVrms with l=5.5 poly and 409 uVrms as committed. Nearly all
+of it comes from the bias core (xbias.xm1 alone gave 479 uV with l=5.5 poly) and from the
+vbn and vgc references. The path by which this noise, common to both sides, reaches the
+input has not been traced. The row is judged at 85 C.
 
 **Longer quads lower K.** At a fixed W/L the tuned dVC rose with the quad length, from 0.278
 to 0.292 V (l=16) and 0.311 V (l=20) at tt. At ss_hot it reached 0.349 V, past
