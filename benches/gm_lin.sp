@@ -39,6 +39,13 @@ vsn s1n sumn 0
 bsump sump 0 v = v(vsum)
 bsumn sumn 0 v = v(vsum)
 
+* QUAD ALONE, drains and control lines held by the bench
+bqc1 qvc1 0 v = v(vc1)
+bqc2 qvc2 0 v = v(vc2)
+vqa qa 0 {vdd-0.55}
+vqb qb 0 {vdd-0.55}
+xqa qa qb inp inn qvc1 qvc2 0 wt_quad w=16 l=8
+
 * The tuning loop starts near mid-range; from a clamp it needs up to 5 us (ss_hot).
 .ic v(vc2ref)=0.29
 
@@ -47,28 +54,65 @@ set num_threads=1
 tran 1n 4.5u 0 1n
 meas tran vc2t avg v(vc2) from=4u to=4.5u
 meas tran vc1t avg v(vc1) from=4u to=4.5u
+meas tran idd avg i(vdd) from=4u to=4.5u
 let dvct = vc2t - vc1t
+let iddma = -1000*idd
 set dvcs = $&dvct
+echo "dvc_tuned_v = $dvcs"
+echo "idd_bench_ma = $&iddma"
+
+* SWEEP RANGE, tuned dVC -15 % up to the lesser of +15 % and the 320 mV clamp
+let dvlo = 0.85*dvct
+let dvhi = 1.15*dvct
+if dvhi > 0.32
+  let dvhi = 0.32
+end
+if dvhi < dvlo
+  let dvhi = dvlo
+end
+set dvlos = $&dvlo
+set dvhis = $&dvhi
+
+* SWEEPS AT THE LOW END, THE TUNED VALUE AND THE HIGH END
 set worst = 0
+set worstq = 0
 alterparam track=0
-foreach k 1.0
-  let dv = $k*$dvcs
-  set dvv = $&dv
+foreach k 0 1 2
+  if $k = 0
+    set dvv = $dvlos
+  end
+  if $k = 1
+    set dvv = $dvcs
+  end
+  if $k = 2
+    set dvv = $dvhis
+  end
   alterparam dvc = $dvv
   reset
-  dc vd -0.52 0.52 0.01
+  dc vd -0.52 0.52 0.02
   let id = i(vsp) - i(vsn)
   let g = deriv(id)
-  let g0 = g[52]
+  let g0 = g[26]
   let err = 100*abs(g/g0 - 1)
-  let inner = err[2,102]
-  let e = vecmax(inner)
-  echo "sweep dvc = $dvv g0 = $&g0 error = $&e"
-  if e > $worst
-    set worst = $&e
+  let inner = err[1,51]
+  let ecell = vecmax(inner)
+  let idq = i(vqb) - i(vqa)
+  let gq = deriv(idq)
+  let gq0 = gq[26]
+  let errq = 100*abs(gq/gq0 - 1)
+  let innerq = errq[1,51]
+  let quaderr = vecmax(innerq)
+  echo "sweep_dvc_v_$k = $dvv"
+  echo "sweep_error_pct_$k = $&ecell"
+  echo "sweep_quad_pct_$k = $&quaderr"
+  if ecell > $worst
+    set worst = $&ecell
+  end
+  if quaderr > $worstq
+    set worstq = $&quaderr
   end
 end
 echo "error_pct = $worst"
-echo "dvc_tuned_v = $dvcs"
+echo "error_quad_pct = $worstq"
 .endc
 .end
