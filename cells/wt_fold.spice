@@ -9,4 +9,13 @@ xmtb db vtop tb vdd sky130_fd_pr__pfet_01v8_lvt w={wt} l=0.5 ad={wt*0.29} as={wt
 * cascodes, 1.25 uA/um at low Vdsat so the drain stays 0.3 V above the summing node
 xmca sp vgc da vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l=0.5 ad={wc*0.29} as={wc*0.29} pd={2*wc+0.58} ps={2*wc+0.58}
 xmcb sn vgc db vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l=0.5 ad={wc*0.29} as={wc*0.29} pd={2*wc+0.58} ps={2*wc+0.58}
+
+* DRAIN STIFFENING
+* The output conductance on the quad drains (top sources and quads) takes about 7 % of the
+* signal at tt, and with the cascodes' current-dependent 1/gm that share compresses the
+* cell by 1.5 points. A cross-coupled pair cancels most of it for the differential signal
+* only, so the drain loop still sets the common mode. Pair and tail scale with wt.
+xmxa da db nx vss sky130_fd_pr__nfet_01v8_lvt w={wt/54} l=1 ad={wt/54*0.29} as={wt/54*0.29} pd={2*wt/54+0.58} ps={2*wt/54+0.58} $ weak inversion, about 20 uS per uA
+xmxb db da nx vss sky130_fd_pr__nfet_01v8_lvt w={wt/54} l=1 ad={wt/54*0.29} as={wt/54*0.29} pd={2*wt/54+0.58} ps={2*wt/54+0.58}
+xrx nx vss vss sky130_fd_pr__res_high_po w={wt/219} l=532 $ tail 10 uA at wt=537
 .ends

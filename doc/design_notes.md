@@ -28,6 +28,95 @@ held at vrefp and vrefn the dac cell draws G1 x 1 V from one cascode, and the sw
 55 % error at vd = -0.5 V. The switching dac never does this, so the bench idles the dac
 lines at vcm.
 
+**gm_lin judged the tuned control voltage alone.** The row covers the tuning range that
+the loop reaches at the corner, but the bench swept the cell only at the dVC its tuning
+transient found. It now sweeps at three values of dVC: 15 % below the tuned value, the
+tuned value, and the lesser of 15 % above it and the 320 mV clamp. error_pct is the worst
+of the three, and the bench also prints the tuned dVC, each sweep's figure and the same
+figure for a quad alone with its drains held at vdd - 0.55 V (error_quad_pct). With the
+first-cut cell the new bench reads 4.21 % at tt (4.20 % at the tuned value alone),
+4.38 % at ss_cold, 2.64 % at ss_hot and 4.79 % at ff_cold, with the quad alone at 2.79,
+3.79, 0.55 and 4.21 %. The sweeps step 20 mV instead of 10 mV, which moves the tt figure
+by 0.0002 points.
+
+**The fold compresses the cell by 1.5 points.** With the quad's drains on the cascodes,
+the cell reads 4.21 % at tt where the quad alone reads 2.79 %. The signal current at
+zero input is 93 % of the quad's alone (tt), 81 to 84 % at ss_cold, 88 % at ff_cold and
+94 % at ss_hot. The rest flows into the output conductance on the drains (the l=0.5 top
+sources and the quads), and that share follows the cascodes' 1/gm, which moves with the
+signal. This part grows with dVC (1.0, 1.3 and 1.5 points at the three sweeps at tt),
+while the correction of a fixed degeneration falls with dVC, so the two cannot cancel
+over the whole range.
+
+**A resistor in the VC2 leg (attempt 1).** Every quad now has a res_high_po between the
+node its two VC2-side sources share and its vc2 pin. Its current grows with the square of
+the input, so the drop raises the devices' dVC with the signal and cancels the mobility
+compression. The width follows w/l, so int2's w=2 quads get about eight times the
+resistance. Swept on the int1 cell at w=16 (gm_lin, schematic, replica at 50 ohm), worst
+error over the three sweeps:
+
+| R | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 40 ohm | 2.82 % | 2.31 % | 1.68 % | 2.51 % |
+| 50 ohm | 2.45 % | 1.73 % | 1.43 % | 1.94 % |
+| 60 ohm | 2.07 % | 1.16 % | 1.18 % | 1.37 % |
+| 70 ohm | 1.70 % | 0.60 % | 0.94 % | 0.83 % |
+
+The ss_hot column is from the two sweeps below the clamp. The quad alone reaches 0.38 % at
+tt with 70 ohm, so what is left is the fold. The cell is compressive at every corner and
+more so at the higher dVC.
+
+**A cross-coupled pair on the quad drains (attempt 2).** Two nfet_01v8_lvt devices, each
+with its drain on one quad drain and its gate on the other, share a poly tail to vss.
+They give a negative conductance for the differential signal only, which cancels most of
+the output conductance on the drains, so the drain loop still sets the common mode. Both
+the devices and the tail scale with the fold's wt. Swept with the tail current (kx, 1.0
+is about 8 uA at wt=537) and the VC2-leg resistor together, worst error over the three
+sweeps (gm_lin, schematic, replica pair at kx 1.0, ss_hot as above):
+
+| kx, R | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 0.7, 50 ohm | 1.68 % | 0.54 % | 0.87 % | 0.75 % |
+| 0.7, 60 ohm | 1.30 % | 1.05 % | 0.62 % | 1.04 % |
+| 0.7, 70 ohm | 0.94 % | 1.74 % | 0.37 % | 1.71 % |
+| 1.0, 50 ohm | 1.39 % | 0.73 % | 0.68 % | 0.74 % |
+| 1.0, 60 ohm | 1.01 % | 1.45 % | 0.43 % | 1.44 % |
+| 1.0, 70 ohm | 0.65 % | 2.13 % | 0.32 % | 2.10 % |
+| 1.4, 50 ohm | 0.98 % | | 0.41 % | |
+| 1.4, 70 ohm | 0.47 % | | | 2.61 % |
+
+The pair brings the signal share at tt from 93 to about 97 %, and there the cell meets the
+row with 70 ohm. Cold, the pair overcompensates, because its weak-inversion gm per uA is
+higher and its tail carries more current (0.83 V across the tail at ff_cold, 0.72 V at
+tt). The cell turns expansive there, most of all at the low end of the dVC range, so the
+cold corners want less resistance and the warm ones more. The values kept, kx 1.2 and 50 ohm in every fold and every quad, balance the two.
+Because the replica carries the same pair, G1 at the tuned dVC stays where it was (g0
+9.71e-5 S at tt with the pair at kx 1.0 in both, against 9.71e-5 S for the first cut).
+The pairs and the lower tuned dVC raise the gm_lin bench's vdd current by 18 to 35 uA
+over the corners (27 uA at tt, 2.030 to 2.057 mA). Final figures (gm_lin, schematic):
+
+| corner | tuned dVC | -15 % | tuned | high end | quad alone |
+|---|---|---|---|---|---|
+| tt | 0.196 V | 0.60 % | 0.93 % | 1.16 % | 0.60 % |
+| ss_cold | 0.187 V | 1.05 % | 0.58 % | 0.31 % | 0.70 % |
+| ss_hot | 0.302 V | 0.43 % | 0.45 % | 0.79 % (0.32 V) | 1.59 % |
+| ff_cold | 0.129 V | 1.06 % | 0.41 % | 0.10 % | 1.21 % |
+
+**A VC2-leg resistance that follows temperature (attempt 3).** Because the warm corners
+want more resistance, the resistor was replaced by two triode nfet_01v8_lvt devices in
+parallel, gated by gx and by gy, so that their conductance sees the input common mode
+only and falls with mobility. At kx 1.2 and about 35 ohm at tt (a 3.5 mV drop at zero
+input) the cell read 1.46 % at tt and 0.93 % at ff_cold, and the drop at ff_cold was
+3.8 mV against 3.5 mV at tt. Vt rises with mobility when cold, so the device tracks
+temperature no better than the resistor, and it adds gate area on the input and dac
+lines. It was dropped, and the resistor of attempt 2 is kept.
+
+The row stays open at 1.16 % (tt). What is left moves with temperature in opposite
+directions in the quad and in the fold, so a servo that sets the degeneration from a
+replica measurement, or top sources with a much lower output conductance, is the next
+step. The pair and the resistor must be swept again with gm_lin once the top sources
+change, because the pair is sized against their output conductance.
+
 ## Return path
 
 **Level-shifted mirror replaced by a folded cascode.** Hand analysis of the planned int1
@@ -173,6 +262,11 @@ feedback is limited to +-0.4 V.
 **Open integrators railed in the start-up run.** With a toggling dac drive and no
 quantiser, int2 integrated the offset of x1 and railed within 5 us, which pulled the
 second summing node 150 mV off. The start-up bench runs the whole modulator instead.
+
+**Every DC point of gm_lin fell back on gmin stepping.** Each of the 105 points of the
+old sweep needed it, which made one sweep cost 40 to 75 s, and `.options itl2=200` did not
+avoid it. The bench now runs three sweeps of 53 points, about 1.5 times the old DC cost,
+on top of the same 4.5 us tuning transient.
 
 **ngspice vectors do not survive a new analysis.** After `reset` and `dc` the loop in
 gm_lin lost the tuned control voltage held in a vector of the transient plot. Values
