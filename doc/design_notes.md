@@ -93,7 +93,8 @@ cold corners want less resistance and the warm ones more. The values kept, kx 1.
 Because the replica carries the same pair, G1 at the tuned dVC stays where it was (g0
 9.71e-5 S at tt with the pair at kx 1.0 in both, against 9.71e-5 S for the first cut).
 The pairs and the lower tuned dVC raise the gm_lin bench's vdd current by 18 to 35 uA
-over the corners (27 uA at tt, 2.030 to 2.057 mA). Final figures (gm_lin, schematic):
+over the corners (27 uA at tt, 2.030 to 2.057 mA). Figures with the first pair size (gm_lin,
+schematic):
 
 | corner | tuned dVC | -15 % | tuned | high end | quad alone |
 |---|---|---|---|---|---|
@@ -101,6 +102,10 @@ over the corners (27 uA at tt, 2.030 to 2.057 mA). Final figures (gm_lin, schema
 | ss_cold | 0.187 V | 1.05 % | 0.58 % | 0.31 % | 0.70 % |
 | ss_hot | 0.302 V | 0.43 % | 0.45 % | 0.79 % (0.32 V) | 1.59 % |
 | ff_cold | 0.129 V | 1.06 % | 0.41 % | 0.10 % | 1.21 % |
+
+Over the eight fixed-seed samples at tt the cell reads 1.02 to 1.60 % (first cut 3.80 to
+6.16 %), and at ff_cold 0.62 to 2.22 % (gm_lin, schematic). The quad alone moves by less
+than 0.05 points between the tt samples, so the spread comes from the fold.
 
 **A VC2-leg resistance that follows temperature (attempt 3).** Because the warm corners
 want more resistance, the resistor was replaced by two triode nfet_01v8_lvt devices in
@@ -111,7 +116,14 @@ input) the cell read 1.46 % at tt and 0.93 % at ff_cold, and the drop at ff_cold
 temperature no better than the resistor, and it adds gate area on the input and dac
 lines. It was dropped, and the resistor of attempt 2 is kept.
 
-The row stays open at 1.16 % (tt). What is left moves with temperature in opposite
+**The pair was made longer against flicker.** Its noise current lands on the quad drains
+like the signal's, and at wt/54 by 1 um its devices had less than a tenth of a quad
+device's area. They are now wt/13.5 by 4 um, at the same W/L and current. gm_lin then reads 1.14 % at
+tt, 1.02 % at ss_cold, 0.69 % at ss_hot and 0.94 % at ff_cold (schematic), and the bench's
+vdd current rises by 7 to 25 uA over the first cut (15 uA at tt). The mismatch figures
+above are from the short pair, and the noise bench has run with neither.
+
+The row stays open at 1.14 % (tt). What is left moves with temperature in opposite
 directions in the quad and in the fold, so a servo that sets the degeneration from a
 replica measurement, or top sources with a much lower output conductance, is the next
 step. The pair and the resistor must be swept again with gm_lin once the top sources
