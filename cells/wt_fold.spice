@@ -15,7 +15,7 @@ xmcb sn vgc db vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l=0.5 ad={wc*0.29} as={wc*
 * signal at tt, and with the cascodes' current-dependent 1/gm that share compresses the
 * cell by 1.5 points. A cross-coupled pair cancels most of it for the differential signal
 * only, so the drain loop still sets the common mode. Pair and tail scale with wt.
-xmxa da db nx vss sky130_fd_pr__nfet_01v8_lvt w={wt/54} l=1 ad={wt/54*0.29} as={wt/54*0.29} pd={2*wt/54+0.58} ps={2*wt/54+0.58} $ weak inversion, about 20 uS per uA
-xmxb db da nx vss sky130_fd_pr__nfet_01v8_lvt w={wt/54} l=1 ad={wt/54*0.29} as={wt/54*0.29} pd={2*wt/54+0.58} ps={2*wt/54+0.58}
+xmxa da db nx vss sky130_fd_pr__nfet_01v8_lvt w={wt/13.5} l=4 ad={wt/13.5*0.29} as={wt/13.5*0.29} pd={2*wt/13.5+0.58} ps={2*wt/13.5+0.58} $ weak inversion, long against flicker on the drains
+xmxb db da nx vss sky130_fd_pr__nfet_01v8_lvt w={wt/13.5} l=4 ad={wt/13.5*0.29} as={wt/13.5*0.29} pd={2*wt/13.5+0.58} ps={2*wt/13.5+0.58}
 xrx nx vss vss sky130_fd_pr__res_high_po w={wt/219} l=532 $ tail 10 uA at wt=537
 .ends
