@@ -80,7 +80,7 @@ sign-off, shows the states and a moving average of the bit stream against the in
 | cell | contents |
 |---|---|
 | wt_quad | four nfet_01v8_lvt, w=16 l=8 in int1 and the replica, w=2 l=8 in int2, and a res_high_po in the VC2 leg (50 ohm at w=16) |
-| wt_fold | degenerated PMOS top sources and PMOS cascodes from the quad drains to a summing node, and a cross-coupled pair on the quad drains that cancels most of the top sources' output conductance |
+| wt_fold | degenerated PMOS top sources and PMOS cascodes from the quad drains to a summing node, and a cross-coupled pair on the quad drains that cancels most of their output conductance |
 | wt_cmloop | summing-node common-mode loop: sense pair, trimmed sinks, base sinks |
 | wt_ota | two-stage Miller OTA, resistive-sense CMFB |
 | wt_vcbuf | error amplifier and NMOS pass sink for VC1 and VC2 |
