@@ -120,8 +120,9 @@ lines. It was dropped, and the resistor of attempt 2 is kept.
 like the signal's, and at wt/54 by 1 um its devices had less than a tenth of a quad
 device's area. They are now wt/13.5 by 4 um, at the same W/L and current. gm_lin then reads 1.14 % at
 tt, 1.02 % at ss_cold, 0.69 % at ss_hot and 0.94 % at ff_cold (schematic), and the bench's
-vdd current rises by 7 to 25 uA over the first cut (15 uA at tt). The mismatch figures
-above are from the short pair, and the noise bench has run with neither.
+vdd current rises by 7 to 25 uA over the first cut (15 uA at tt). Over the eight samples
+at ff_cold it reads 0.62 to 2.12 %, against 0.62 to 2.22 % with the short pair. The tt
+samples above are from the short pair, and the noise bench has run with neither.
 
 The row stays open at 1.14 % (tt). What is left moves with temperature in opposite
 directions in the quad and in the fold, so a servo that sets the degeneration from a
