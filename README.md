@@ -84,7 +84,7 @@ sign-off, shows the states and a moving average of the bit stream against the in
 | wt_cmloop | summing-node common-mode loop: sense pair, trimmed sinks, base sinks |
 | wt_ota | two-stage Miller OTA, resistive-sense CMFB |
 | wt_vcbuf | error amplifier and NMOS pass sink for VC1 and VC2 |
-| wt_tune | chopped replica unit, SC resistor, tuning amplifier, VC2 clamp |
+| wt_tune | chopped replica unit, own filtered references, SC resistor with coarse and fine charging, tuning amplifier, VC2 clamp |
 | wt_dloop | drain loop amplifier: holds the replica drains' average at vat, sets vtop |
 | wt_bias | constant-gm reference with start-up, vc1ref, vsum, vcm2 |
 | wt_comp | StrongARM with the k0 pair, NOR latch |
@@ -129,7 +129,8 @@ Run times of the whole sign-off on eight cores (2026-12-25), all cores busy:
 | bench | runs | minutes a run | note |
 |---|---|---|---|
 | gm_lin | 36 | 1.8 to 3.4 | 4.5 us tuning transient, then a DC sweep |
-| ugf | 20 | 2.2 to 3.4 | 7 us transient |
+| ugf | 20 | 2.2 to 3.4 | 7 us transient, dac resting; now 5.5 us with the dac toggling, not yet timed in a sign-off |
+| tune_loop | 4 | | 10 us transient, not yet timed in a sign-off |
 | noise, cm_loop, drain_loop | 4 each | under 2.6 | tuning transient, then AC or noise |
 | ota_loop, cmfb_loop, vc_buffer | 4 each | under 0.1 | AC |
 | startup | 4 | 24.4 to 28.6 | whole modulator, 12 us reference and 16 us judged run, 1 ns step |

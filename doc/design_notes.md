@@ -128,6 +128,100 @@ summing-node loop, which cannot sink it. The summing nodes sat at 1.17 V against
 ones run the same nodes sit at 0.85 V. The ugf bench now rests the dac cell on the
 references and returns its G1 x 1 V with bench sources, as the noise bench does.
 
+**The resting dac set the ss_hot ugf figure.** With the dac cell resting on the
+references, int1's cascodes carried G1 x 0.5 V of dac current on top of their bias, and
+the bench's fixed 47 uA return did not match the dac at corners where G1 is off nominal
+(57 uA a side at ss_hot), so the input quad was measured about 0.17 V off centre. The ugf
+bench now drives the dac lines through wt_dacsw from the kit flop with a 1010 pattern,
+shares vrefp and vrefn (50 ohm, 7.2 pF a line, as at the top level) between the dac and
+the tuning loop, and takes f_u1 from averages over whole patterns (62.5 ns), one and four
+patterns after each step. With the tuning cell unchanged it read +3.9 % at tt and +3.5 %
+at ss_hot, against +1.6 and +13.3 % with the resting dac. The loop tuned dVC to 0.318 V
+at ss_hot in both benches, so most of the +13.3 % came from the bench.
+
+**The replica's fold loses part of its signal.** We probed the replica at ss_hot after
+the tuning transient (dac resting). Its quad has a chord G of 114.2 uS at dVC 0.314 V,
+but only 53.6 uA of its 57.1 uA differential current reaches the switched capacitor. The
+replica's cascodes carry 69 and 16 uA, so its drains sit 0.1 V apart, and the top sources
+(32 kohm output resistance with their degeneration) take 3.1 uA of the signal. At ss_cold
+the loss is 18 %, because vat is only 0.43 V below vdd there (0.59 V at ss_hot) and the
+top sources sit at the edge of saturation (VSD 0.135 V against Vdsat 0.137 V). Int1's
+fold loses a share of the same kind, so only the difference between the two reaches f_u1.
+Cs also moves 2 % more charge than its MIM value alone (switch junctions).
+
+**The replica read the references differently from Cs.** The replica integrates its gate
+voltage continuously, while Cs samples the reference at the end of each phase, after the
+dips have recovered. Every charge drawn through the reference's source resistance
+therefore made the replica see a smaller reference than Cs did. Cs's own 47 uA, the
+chopper's 22 uA and the dac's 45 uA a line come to about 2.3 % at 50 ohm, and every chop
+edge lost another 2 tau/Ts of the replica's signal (1.7 %). A plain RC filter cannot
+serve both, because Cs alone draws 47 uA of average current through it and its 0.74 pC
+packets would need several hundred picofarads to keep the sawtooth error below 0.5 %.
+The tuning cell now works as follows:
+- The replica and Cs settle on their own references vrpt and vrnt, filtered from vrefp
+  and vrefn (4 kohm and 20 pF a line, 80 ns).
+- Each Cs plate takes its charge from the raw line for the first 3.7 ns of a phase
+  (coarse, split off by an RC delay) and from the filtered line for the rest (fine), so
+  the filter caps only supply the last few millivolts.
+- The replica is chopped every second period, in the gap after phi2 where no dac edge
+  falls. Its gates sit on the raw lines during that gap and on the filtered ones
+  otherwise, so the chopper's gate charge does not reach the filter caps either.
+
+Two attempts were measured with the ugf bench (toggling dac, schematic):
+
+| attempt | tuning cell | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|---|
+| before | shared references, chop every period | +3.9 % | +3.5 % | | |
+| 1 | own references, coarse and fine, chop every second period, w=100 gate switches, kit logic cells | +0.15 % | +0.11 % | -0.60 % | -5.9 % |
+| 2 | as 1, w=50 gate switches, raw gate lines only in the chop gap, drawn logic | -0.19 % | -0.38 % | -0.71 % | -5.6 % |
+
+Attempt 1 drew about 0.13 mA more from vdd by hand estimate, mostly to swing the wide
+gate switches in every gap, and had over 190 extra devices in its kit cells. Attempt 2
+keeps the w=50 switches (0.9 % chop loss) and swings them only in the gaps where the
+chopper moves. The ugf bench's vdd current at tt rose from 2.389 to 2.421 mA (+32 uA,
+0.06 mW). The tuned dVC at ss_hot fell from 318 to 306 mV, clear of the 320 mV clamp.
+
+**ugf at ss_cold is still 5.6 % low.** We probed both folds at ss_cold with the dac
+toggling (attempt 2). The top sources of both sit at VSD 0.18 V against Vdsat 0.13 V,
+because vat is only 0.43 V below vdd there. With their degeneration their output
+resistance falls to 7.4 kohm in the replica and 2.6 kohm in int1, against cascode inputs
+of 2.2 and 0.94 kohm, so about 23 % of the replica's signal and 26 % of int1's is lost to
+the top sources. The replica is not a scaled copy of int1's unit. Its cascodes carry
+34 uA in w=40, against 79 uA in w=91 for int1's three quads, so int1 loses more. At the
+other corners the top sources are saturated and both losses are small. Two fixes are
+open: a replica fold scaled from int1's, and a vat that stays 0.55 V or more below vdd
+at ss_cold without taking the quads out of saturation at ss_hot (at most 0.65 V there).
+
+**The ugf bench got slower with the dac toggling.** The 7 us run took 35300 time points
+with the dac toggling and the old tuning cell, 40200 with attempt 2, and about 25000
+with the dac resting (scaled from a 5 us run). The bench now makes one rising step at
+4 us and stops at 5.5 us. The ff_cold figure of attempt 2 comes from that bench. The
+others come from the 7 us bench, where the rising and falling steps agreed within 0.5 %
+and the figure is their mean. On the shared machine a run took 10 to 11 minutes either
+way, against 8 minutes for the old tuning cell.
+
+**Tuning loop stability.** The tune_loop bench lengthens the period of phi1 and phi2 from
+31.25 to 32.5 ns at 4 us. The SC conductance falls by 3.8 %, so the loop retunes G by the
+same amount, and dVC steps by about -8 mV. This is a step at the loop's own reference, so
+dVC follows the closed-loop transfer. Its response, averaged over whole chopper cycles
+(two periods), is fitted with a second-order step, and the fitted damping gives the phase
+margin of the equivalent loop w^2/(s (s + 2 zeta w)). The project row tune_loop_pm asks
+for at least 55 degrees.
+
+| corner | dVC | step | overshoot | zeta | fn | phase margin |
+|---|---|---|---|---|---|---|
+| tt | 204.7 mV | -8.45 mV | 0.11 % | 0.86 | 613 kHz | 72.2 deg |
+| ss_cold | 195.6 mV | -7.56 mV | 0.12 % | 0.87 | 577 kHz | 72.6 deg |
+| ss_hot | 305.4 mV | -10.97 mV | 0.10 % | 1.08 | 355 kHz | 78.2 deg |
+| ff_cold | 140.8 mV | -5.71 mV | 8.6 % | 0.60 | 918 kHz | 59.4 deg |
+
+These are for attempt 2 of the tuning cell. Attempt 1 read 71.7 deg at tt and 72.1 deg at
+ss_cold. The margin is least at ff_cold, where the quads' K, and with it the loop gain,
+is highest.
+
+The fit leaves an rms misfit of 0.7 to 1.4 % of the step, mostly a dead time of about one
+chopper cycle at the start that a second-order step does not have.
+
 ## Common-mode loops
 
 **Summing-node sinks sized against the wrong current.** With the dac lines idle the int1
