@@ -167,7 +167,8 @@ The tuning cell now works as follows:
   falls. Its gates sit on the raw lines during that gap and on the filtered ones
   otherwise, so the chopper's gate charge does not reach the filter caps either.
 
-Two attempts were measured with the ugf bench (toggling dac, schematic):
+These attempts were measured with the ugf bench (toggling dac, schematic). A third one
+follows in the next entry.
 
 | attempt | tuning cell | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|---|
@@ -191,6 +192,14 @@ the top sources. The replica is not a scaled copy of int1's unit. Its cascodes c
 other corners the top sources are saturated and both losses are small. Two fixes are
 open: a replica fold scaled from int1's, and a vat that stays 0.55 V or more below vdd
 at ss_cold without taking the quads out of saturation at ss_hot (at most 0.65 V there).
+
+A third attempt narrowed the replica's cascodes to int1's width per quad (w=30). It read
+-6.6 % at ss_cold and +0.19 % at tt (5.5 us bench), and the bench's vdd current at tt fell
+by 70 uA. The drain loop holds the replica drains at vat through vtop, which every top
+source shares, so the narrower replica cascodes lowered the current of int1's top sources
+and cascodes as well, and int1 lost more. It was taken back. The row stays open after
+three attempts, best at ss_cold -5.6 % (attempt 2). The vat change, or a replica whose
+fold is scaled from int1's in top sources and cascodes together, remains.
 
 **The ugf bench got slower with the dac toggling.** The 7 us run took 35300 time points
 with the dac toggling and the old tuning cell, 40200 with attempt 2, and about 25000
