@@ -206,7 +206,8 @@ with the dac toggling and the old tuning cell, 40200 with attempt 2, and about 2
 with the dac resting (scaled from a 5 us run). The bench now makes one rising step at
 4 us and stops at 5.5 us. The ff_cold figure of attempt 2 comes from that bench. The
 others come from the 7 us bench, where the rising and falling steps agreed within 0.5 %
-and the figure is their mean. On the shared machine a run took 10 to 11 minutes either
+and the figure is their mean. At ss_hot the 5.5 us bench reads -0.54 % for attempt 2, and
+the drain loop still has 87.2 deg there (drain_loop). On the shared machine a run took 10 to 11 minutes either
 way, against 8 minutes for the old tuning cell.
 
 **Tuning loop stability.** The tune_loop bench lengthens the period of phi1 and phi2 from
