@@ -35,8 +35,8 @@ vda da 0 {vdd-0.55}
 vdb db 0 {vdd-0.55}
 vc1 vc1 0 0.08
 vc2 vc2 0 0.28
-xd1 da db d1n d1p vc1 vc2 0 wt_quad w={2.5*16} l={2.5*8}
-xd2 da db d1n d1p vc1 vc2 0 wt_quad w={2.5*16} l={2.5*8}
+xd1 da db d1n d1p vc1 vc2 0 wt_quad w=44.8 l=20
+xd2 da db d1n d1p vc1 vc2 0 wt_quad w=44.8 l=20
 * dac line wiring, about 150 um of metal 2 a line
 xcw1p d1p 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcw1n d1n 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
