@@ -29,9 +29,9 @@ binp inps 0 v = v(vcm) - 0.5*max(-0.4, min(0.4, v(x1p) - v(x1n)))
 binn inns 0 v = v(vcm) + 0.5*max(-0.4, min(0.4, v(x1p) - v(x1n)))
 rip inps inp 100
 rin inns inn 100
-xin da db inp inn vc1 vc2 0 wt_quad w=44.8 l=20
-xd1 da db vrefn vrefp vc1 vc2 0 wt_quad w=44.8 l=20
-xd2 da db vrefn vrefp vc1 vc2 0 wt_quad w=44.8 l=20
+xin da db inp inn vc1 vc2 0 wt_quad w=16 l=8
+xd1 da db vrefn vrefp vc1 vc2 0 wt_quad w=16 l=8
+xd2 da db vrefn vrefp vc1 vc2 0 wt_quad w=16 l=8
 idacp s1n 0 47u
 idacn 0 s1p 47u
 xf da db s1n s1p vtop vgc vdd 0 wt_fold wt=537 wc=91

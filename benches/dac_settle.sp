@@ -26,8 +26,8 @@ vq qs 0 pulse(0 {vdd} 2n 100p 100p 31.15n 62.5n)
 rq qs q 1k
 
 * RETIMING, DAC SWITCHES AND THEIR LOADS, as in the waitune level
-xretime q clk dout doutb vdd 0 wt_retime wp=192 wn=96 wpp=16 wpn=20.8
-xsw1 dout doutb vrefp vrefn d1p d1n vdd 0 wt_dacsw w=400
+xretime q clk dout doutb vdd 0 wt_retime
+xsw1 dout doutb vrefp vrefn d1p d1n vdd 0 wt_dacsw
 xsw2 dout doutb vrefp vrefn d2p d2n vdd 0 wt_dacsw w=16
 
 * int1 dac cell, drains near vdd - 0.55 V, control voltages near their tuned values
@@ -35,8 +35,8 @@ vda da 0 {vdd-0.55}
 vdb db 0 {vdd-0.55}
 vc1 vc1 0 0.08
 vc2 vc2 0 0.28
-xd1 da db d1n d1p vc1 vc2 0 wt_quad w=44.8 l=20
-xd2 da db d1n d1p vc1 vc2 0 wt_quad w=44.8 l=20
+xd1 da db d1n d1p vc1 vc2 0 wt_quad w=16 l=8
+xd2 da db d1n d1p vc1 vc2 0 wt_quad w=16 l=8
 * dac line wiring, about 150 um of metal 2 a line
 xcw1p d1p 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcw1n d1n 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5

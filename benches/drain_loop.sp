@@ -25,7 +25,7 @@ rload0 ib0 0 100k
 rload1 ib1 0 100k
 
 * REPLICA UNIT, chopper resting with ch high
-xq da db vrefp vrefn vc1 vc2 0 wt_quad w=44.8 l=20
+xq da db vrefp vrefn vc1 vc2 0 wt_quad w=16 l=8
 xf da db fa fb vtop vgc vdd 0 wt_fold wt=192 wc=40
 xcm fa fb fa fb vsum vbn ib4 vdd 0 wt_cmloop s=1.5
 xk1 sp vdd fa 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -40,9 +40,9 @@ xdl kp kn vat vtop ib5 vdd 0 wt_dloop
 * LOADS ON VTOP, int1 and int2 return paths
 * Their summing nodes are held at vsum, as their own cm loops and OTAs hold them.
 esum vss1 0 vsum 0 1
-xi1a d1a d1b vcm vcm vc1 vc2 0 wt_quad w=44.8 l=20
-xi1b d1a d1b vrefn vrefp vc1 vc2 0 wt_quad w=44.8 l=20
-xi1c d1a d1b vrefn vrefp vc1 vc2 0 wt_quad w=44.8 l=20
+xi1a d1a d1b vcm vcm vc1 vc2 0 wt_quad w=16 l=8
+xi1b d1a d1b vrefn vrefp vc1 vc2 0 wt_quad w=16 l=8
+xi1c d1a d1b vrefn vrefp vc1 vc2 0 wt_quad w=16 l=8
 xf1 d1a d1b vss1 vss1 vtop vgc vdd 0 wt_fold wt=537 wc=91
 xi2a d2a d2b vcm vcm vc1 vc2 0 wt_quad w=2 l=8
 xi2b d2a d2b vcm vcm vc1 vc2 0 wt_quad w=2 l=8

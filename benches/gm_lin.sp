@@ -30,9 +30,9 @@ einp inps vcm dif 0 0.5
 einn inns vcm dif 0 -0.5
 rip inps inp 100
 rin inns inn 100
-xin da db inp inn vc1 vc2 0 wt_quad w=44.8 l=20
-xd1 da db vcm vcm vc1 vc2 0 wt_quad w=44.8 l=20
-xd2 da db vcm vcm vc1 vc2 0 wt_quad w=44.8 l=20
+xin da db inp inn vc1 vc2 0 wt_quad w=16 l=8
+xd1 da db vcm vcm vc1 vc2 0 wt_quad w=16 l=8
+xd2 da db vcm vcm vc1 vc2 0 wt_quad w=16 l=8
 xf da db s1n s1p vtop vgc vdd 0 wt_fold wt=537 wc=91
 vsp s1p sump 0
 vsn s1n sumn 0
@@ -44,7 +44,7 @@ bqc1 qvc1 0 v = v(vc1)
 bqc2 qvc2 0 v = v(vc2)
 vqa qa 0 {vdd-0.55}
 vqb qb 0 {vdd-0.55}
-xqa qa qb inp inn qvc1 qvc2 0 wt_quad w=44.8 l=20
+xqa qa qb inp inn qvc1 qvc2 0 wt_quad w=16 l=8
 
 * The tuning loop starts near mid-range; from a clamp it needs up to 5 us (ss_hot).
 .ic v(vc2ref)=0.29

@@ -34,10 +34,10 @@ iz2 0 vc2 dc 0 ac 0
 vgx gx 0 1.45
 vgy gy 0 0.95
 vdr dr 0 1.2
-xq1 dr dr gx gy vc1 vc2 0 wt_quad w=44.8 l=20
-xq2 dr dr gx gy vc1 vc2 0 wt_quad w=44.8 l=20
-xq3 dr dr gx gy vc1 vc2 0 wt_quad w=44.8 l=20
-xq4 dr dr gx gy vc1 vc2 0 wt_quad w=44.8 l=20
+xq1 dr dr gx gy vc1 vc2 0 wt_quad w=16 l=8
+xq2 dr dr gx gy vc1 vc2 0 wt_quad w=16 l=8
+xq3 dr dr gx gy vc1 vc2 0 wt_quad w=16 l=8
+xq4 dr dr gx gy vc1 vc2 0 wt_quad w=16 l=8
 
 .control
 set num_threads=1

@@ -12,11 +12,8 @@ xint2 x1p x1n d2p d2n x2p x2n vcm2 vcm vc1 vc2 vsum vtop vgc vbn ib1 ib5 vdd vss
 
 * QUANTISER AND DAC
 xcomp x2p x2n d2p d2n clk q qb vdd vss wt_comp
-* int1 dac lines carry about 19 pF each, so the int1 switches and the line drivers are 4x.
-* The predriver pmos is only 2x: it sets the balance of rising and falling line edges, and
-* at 4x the lines crossed 210 ps apart at ss_cold (dac_settle).
-xretime q clk dout doutb vdd vss wt_retime wp=192 wn=96 wpp=16 wpn=20.8
-xsw1 dout doutb vrefp vrefn d1p d1n vdd vss wt_dacsw w=400
+xretime q clk dout doutb vdd vss wt_retime
+xsw1 dout doutb vrefp vrefn d1p d1n vdd vss wt_dacsw
 xsw2 dout doutb vrefp vrefn d2p d2n vdd vss wt_dacsw w=16
 
 * reference decoupling, 7.2 pF a line

@@ -1,12 +1,9 @@
 * first integrator: input cell, dac cell, folded return, cm loop, ota and C1
 .subckt wt_int1 inp inn dacp dacn x1p x1n s1p s1n vocm vc1 vc2 vsum vtop vgc vbn ibo ibc vdd vss
 * INPUT AND DAC CELLS, the dac cell is two units on swapped lines
-* Every int1 quad and the replica take 7x the first cut's area against flicker; l=20 stays
-* inside the kit bin that ends at 20.2 um. At W/L 2 the long devices lost K and the tuned
-* dVC rose past the 320 mV clamp at ss_hot, so W/L is 2.24.
-xin da db inp inn vc1 vc2 vss wt_quad w=44.8 l=20
-xd1 da db dacn dacp vc1 vc2 vss wt_quad w=44.8 l=20
-xd2 da db dacn dacp vc1 vc2 vss wt_quad w=44.8 l=20
+xin da db inp inn vc1 vc2 vss wt_quad w=16 l=8
+xd1 da db dacn dacp vc1 vc2 vss wt_quad w=16 l=8
+xd2 da db dacn dacp vc1 vc2 vss wt_quad w=16 l=8
 
 * RETURN PATH, crossed so that x1 rises with the input
 * top sources sized from the replica: 534 uA of quad current a side plus 100 uA through the cascodes

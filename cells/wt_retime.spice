@@ -22,8 +22,8 @@ xpbn pb nb vss vss sky130_fd_pr__nfet_01v8 w={wpn} l=0.15 nf=8 ad={wpn*0.29} as=
 xpbp pb nb vdd vdd sky130_fd_pr__pfet_01v8 w={wpp} l=0.15 nf=8 ad={wpp*0.29} as={wpp*0.29} pd={2*wpp+0.58} ps={2*wpp+0.58}
 
 * LINE DRIVERS
-* The defaults suit about 1 pF a line (the replica chopper). The waitune level drives the
-* gates of a w=400 and a w=16 wt_dacsw, about 3.5 pF, with larger drivers.
+* About 1 pF a line (gates of two w=100 wt_dacsw, one w=16 and the wire). Sized
+* for the 1 ns settling at ss_cold, including the flop.
 xpq qb pa vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=8 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 xnq qb pa vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=4 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 xpr q pb vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=8 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
