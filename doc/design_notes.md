@@ -477,6 +477,33 @@ less. The saving has not been split by block. The larger dac switches and driver
 about 39 uA at a bit activity of one half (dac_settle). The ones, sine and start-up runs
 were not repeated.
 
+## Integration
+
+The linearity, noise and tuning changes were first measured apart, then together. These
+are the failures the merged circuit showed.
+
+**The larger quads broke the power row.** With every int1 quad and the replica at w=44.8
+l=20 (7x the area, W/L 2.24 to keep the tuned dVC under the clamp), the ones bench read
+6.20 mW at tt: 5.71 mW from vdd and 0.48 mW from vrefp (ones, tt, schematic), against
+5.4 mW. The larger dac-line charge, the wider dac switches and line drivers, and the
+buffers the replica's chopper needed for its larger gates take most of it. The quads went
+back to w=16 l=8 with the first cut's dac switches and drivers, and the noise row lost
+the area: 136.9 uVrms at ff_cold, 85 C (noise, schematic), against 102.8 uVrms with the
+large quads and 80.1 before the drain pair was added. Meeting both rows needs the quads'
+flicker removed without their area, for example by chopping the int1 quads.
+
+**The drain pair and the quad area each moved the tuning by about 4 %.** After the merge
+ugf read +8.3 % at tt and +10.8 % at ss_hot (ugf, schematic). Taking out the drain pair
+alone gave +4.0 % at tt, and going back to w=16 l=8 alone gave +4.1 %. Both change how
+much of its signal each fold loses to the output conductance on its quad drains, and the
+replica's fold is not a scaled copy of int1's. The drain pair strength of the replica's
+fold is now a parameter of wt_fold. A sweep at tt with w=16 quads read +2.4, +1.1 and
+-0.1 % at 2, 2.5 and 3 times the fold's own scale, so the replica's pair is as strong as
+int1's.
+
+**The drain pair adds noise.** Its two devices put their noise current on the quad drains:
+12.4 uVrms at ff_cold, 85 C with the large quads (noise, split by block).
+
 ## Benches
 
 **Unity-feedback benches latched.** The ugf, noise and cm_loop benches close x1 back onto
@@ -575,6 +602,13 @@ transient a corner, the largest share of the sign-off. It is now one 20 us run f
 1 us ramp. The final values are means over its last 64 cycles, and the run fails unless
 they agree with the 64 cycles before them within half of each tolerance, so a loop still
 moving at the end is caught without a second run. The clamp and design-window checks on
-the final values stay. The whole-modulator decks use the KLU solver. The whole
+the final values stay. The whole-modulator decks use the KLU solver. On the ones bench at tt it gave the same
+fractions as the default solver (0.625 and 0.371), and its bit stream left the default
+solver's after about 80 cycles (68 of 576 bits differ), as a loop that amplifies rounding
+differences must.
+
+**A longer time step made the ones run slower.** With a 1 ns maximum step in place of
+0.5 ns the ones run at tt had not finished after 15.6 min, against 12.4 min, so 0.5 ns
+stays. The whole
 sign-off still takes about an hour on eight cores, twice the plan's budget; the ugf and
 gm_lin tuning transients take the first 20 minutes.
