@@ -8,10 +8,8 @@ from waitune_meas.noise import read_ascii_raw, split  # noqa: E402
 BLOCKS = [
     ("input_quad", ["xint1.xin."]),
     ("dac_quads", ["xint1.xd1.", "xint1.xd2."]),
-    ("top_sources", ["xint1.xf.xmta0.", "xint1.xf.xmta1.", "xint1.xf.xmtb0.", "xint1.xf.xmtb1.",
-                     "xint1.xf.xra.", "xint1.xf.xrb."]),
+    ("top_sources", ["xint1.xf.xmta.", "xint1.xf.xmtb.", "xint1.xf.xra.", "xint1.xf.xrb."]),
     ("cascodes", ["xint1.xf.xmca.", "xint1.xf.xmcb."]),
-    ("drain_pair", ["xint1.xf.xmxa.", "xint1.xf.xmxb.", "xint1.xf.xrx."]),
     ("cm_sinks", ["xint1.xcm.xmka.", "xint1.xcm.xmkb.", "xint1.xcm.xrka.", "xint1.xcm.xrkb.",
                   "xint1.xcm.xmsa.", "xint1.xcm.xmsb.", "xint1.xcm.xrsa.", "xint1.xcm.xrsb."]),
     ("vc_buffers", ["xvc1.", "xvc2."]),

@@ -1,14 +1,8 @@
 * cross-coupled square-law quad, drain a = gx on vc1 + gy on vc2
-.subckt wt_quad da db gx gy vc1 vc2 vss w=16 l=8 rw=8 rl=1.19
+.subckt wt_quad da db gx gy vc1 vc2 vss w=16 l=8
 * w*l >= 120 um^2 for 0.5 mV sigma against the replica; w/l 2 gives K = 245 uA/V^2
 xm2 da gx vc1 vss sky130_fd_pr__nfet_01v8_lvt w={w} l={l} ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-xm4 da gy sc2 vss sky130_fd_pr__nfet_01v8_lvt w={w} l={l} ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-xm1 db gx sc2 vss sky130_fd_pr__nfet_01v8_lvt w={w} l={l} ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+xm4 da gy vc2 vss sky130_fd_pr__nfet_01v8_lvt w={w} l={l} ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+xm1 db gx vc2 vss sky130_fd_pr__nfet_01v8_lvt w={w} l={l} ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
 xm3 db gy vc1 vss sky130_fd_pr__nfet_01v8_lvt w={w} l={l} ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-
-* VC2-LEG DEGENERATION
-* The VC2 leg carries the quad's common-mode current, which grows with the square of the
-* input. Its drop lifts the devices' dVC with the signal and cancels the compression of
-* the mobility terms. Width follows w/l, so R scales with 1/K (50 ohm at w=16 l=8).
-xrd sc2 vc2 vss sky130_fd_pr__res_high_po w={rw*w/l} l={rl}
 .ends

@@ -1,5 +1,5 @@
 * wt_retime: falling-edge retiming flop with matched complementary drivers
-.subckt wt_retime d clk q qb vdd vss wp=48 wn=24 wpp=8 wpn=5.2
+.subckt wt_retime d clk q qb vdd vss wp=48 wn=24
 
 * FLOP ON THE FALLING EDGE
 xck clk vss vss vdd vdd clkn sky130_fd_sc_hd__clkinv_1
@@ -16,10 +16,10 @@ xkb nb vss vss vdd vdd na sky130_fd_sc_hd__inv_1
 * PREDRIVERS
 * fanout about 8 into the line drivers; drawn as two fingered devices, not as the
 * kit's inv_8, whose 16 parallel devices only add simulation time
-xpan pa na vss vss sky130_fd_pr__nfet_01v8 w={wpn} l=0.15 nf=8 ad={wpn*0.29} as={wpn*0.29} pd={2*wpn+0.58} ps={2*wpn+0.58}
-xpap pa na vdd vdd sky130_fd_pr__pfet_01v8 w={wpp} l=0.15 nf=8 ad={wpp*0.29} as={wpp*0.29} pd={2*wpp+0.58} ps={2*wpp+0.58}
-xpbn pb nb vss vss sky130_fd_pr__nfet_01v8 w={wpn} l=0.15 nf=8 ad={wpn*0.29} as={wpn*0.29} pd={2*wpn+0.58} ps={2*wpn+0.58}
-xpbp pb nb vdd vdd sky130_fd_pr__pfet_01v8 w={wpp} l=0.15 nf=8 ad={wpp*0.29} as={wpp*0.29} pd={2*wpp+0.58} ps={2*wpp+0.58}
+xpan pa na vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=8 ad=1.51 as=1.51 pd=10.98 ps=10.98
+xpap pa na vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpbn pb nb vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=8 ad=1.51 as=1.51 pd=10.98 ps=10.98
+xpbp pb nb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * LINE DRIVERS
 * About 1 pF a line (gates of two w=100 wt_dacsw, one w=16 and the wire). Sized

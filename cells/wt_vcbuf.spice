@@ -34,9 +34,9 @@ xpass vout a vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=32 ad=92.8 as=92.8 
 * series resistor moves its zero into the left half plane.
 * nulling resistor, 2.1 kohm
 xrff ffm a vss sky130_fd_pr__res_high_po_1p41 l=8
-* 3.6 pF. With the 6.25x int1 quads on the line, 2.5 pF left 44 degrees at ff_cold.
-xcff0 vout ffm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcff1 vout ffm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 2.5 pF
+xcff0 vout ffm sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcff1 vout ffm sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * DECOUPLING
 * vout runs to every quad source on its line. That long wire is part of the

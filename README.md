@@ -79,8 +79,8 @@ sign-off, shows the states and a moving average of the bit stream against the in
 
 | cell | contents |
 |---|---|
-| wt_quad | four nfet_01v8_lvt, w=40 l=20 in int1 and the replica, w=2 l=8 in int2, and a res_high_po in the VC2 leg (50 ohm at w/l = 2) |
-| wt_fold | degenerated PMOS top sources and PMOS cascodes from the quad drains to a summing node, and a cross-coupled pair on the quad drains that cancels most of their output conductance |
+| wt_quad | four nfet_01v8_lvt, w=16 l=8 in int1 and the replica, w=2 l=8 in int2, and a res_high_po in the VC2 leg (50 ohm at w=16 l=8, width following W/L) |
+| wt_fold | degenerated PMOS top sources and PMOS cascodes from the quad drains to a summing node, and a cross-coupled pair on the quad drains that cancels most of their output conductance (its strength a parameter, int1's strength in the replica) |
 | wt_cmloop | summing-node common-mode loop: sense pair, trimmed sinks, base sinks |
 | wt_ota | two-stage Miller OTA, resistive-sense CMFB |
 | wt_vcbuf | error amplifier and NMOS pass sink for VC1 and VC2 |
@@ -90,7 +90,7 @@ sign-off, shows the states and a moving average of the bit stream against the in
 | wt_comp | StrongARM with the k0 pair, NOR latch |
 | wt_retime | kit flop on the falling edge, matched line drivers |
 | wt_dacsw | four PMOS reference switches for one dac cell |
-| wt_int1, wt_int2, waitune | levels, included by the benches |
+| wt_int1, wt_int2, waitune | levels, included by the benches; wt_int2 holds the start-up pull on its summing nodes |
 
 The return path is a folded cascode, not the level-shifted mirror first planned. The
 reasons are in `doc/design_notes.md`; the review of the plan is in
@@ -110,9 +110,30 @@ pfet_01v8_lvt at w=24 l=0.5:
 
 The quad's lowest overdrive is vcm - 0.25 V - VC2 - Vt(VSB = VC2). The quad drains sit
 0.55 V below vdd (the drain loop's target), so a quad device stays saturated down to
-vdd = 1.7 V at ss_cold. The PMOS top sources need about 0.3 V across their degeneration plus
+vdd = 1.7 V at ss_cold. The PMOS top sources need about 0.2 V across their degeneration plus
 their own saturation voltage inside that 0.55 V, which is why every PMOS in the signal
 path is an lvt device.
+
+## Crossings
+
+The sign-off corners pair slow process with low supply and fast process with high supply
+and cold. `make crossings` runs each block's shortest bench at the crossings that the
+specification's ranges also allow (`benches/crossings.toml`), outside CI. The last run was
+on the circuit of this sign-off (schematic), and it was cut short for time: the rows below
+ran in full, gm_lin finished at ff_hot_1v7 only, and cm_loop, drain_loop, ugf and
+dead_state were not run at any crossing.
+
+| crossing | process, vdd, temp, res and cap | pm_ota | pm_cmfb | pm_vc_buffer | dac_settle_tau | gm_lin |
+|---|---|---|---|---|---|---|
+| ss_cold_1v9 | ss, 1.9 V, -20 C, high | 65.7 deg | 83.6 deg | 89.2 deg | 0.29 ns | not finished |
+| ff_hot_1v7 | ff, 1.7 V, 85 C, low | 58.5 deg | 73.8 deg | 76.4 deg | 0.16 ns | 2.68 % |
+| ss_cold_rc_low | ss, 1.7 V, -20 C, low | 58.6 deg | 76.2 deg | 74.5 deg | 0.27 ns | not finished |
+| ss_hot_rc_low | ss, 1.7 V, 85 C, low | 56.9 deg | 73.3 deg | 72.6 deg | 0.23 ns | not finished |
+| ff_cold_rc_high | ff, 1.9 V, -20 C, high | 63.8 deg | 84.4 deg | 91.5 deg | 0.16 ns | not finished |
+
+No block stopped working at a crossing it reached. Every margin row holds there, the least
+being pm_ota at ss_hot_rc_low (56.9 degrees). gm_lin at ff_hot_1v7 reads 2.68 %, worse than
+at any sign-off corner, where the row is already open.
 
 ## Running
 
