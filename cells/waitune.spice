@@ -16,7 +16,7 @@ xretime q clk dout doutb vdd vss wt_retime
 xsw1 dout doutb vrefp vrefn d1p d1n vdd vss wt_dacsw
 xsw2 dout doutb vrefp vrefn d2p d2n vdd vss wt_dacsw w=16
 
-* reference decoupling, 20 pF a line
+* reference decoupling, 7.2 pF a line
 xcdvrefp0 vrefp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdvrefp1 vrefp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdvrefp2 vrefp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

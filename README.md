@@ -24,30 +24,38 @@ OPEN, with every unmet or unbuilt item listed in `signoff/pending`.
 
 ## Results
 
-Every figure below is from the schematic (transistors, kit models, estimated wire
-loads); nothing is drawn or extracted yet. "Run" names the bench of
-`signoff/waitune.toml`; the figures are from the whole sign-off (`make test`, SIGNOFF OPEN)
-of 2026-12-25 at the corner given.
+Every figure below is from the schematic (transistors, kit models, estimated wire loads);
+nothing is drawn or extracted yet. "Run" names the bench of `signoff/waitune.toml`.
+"Landed" figures are from the whole sign-off of the first cut (SIGNOFF OPEN), whose cells
+those benches see unchanged. "This commit" figures are from `signoff sim` runs of this
+commit's cells, at the corners given; no whole sign-off of this commit ran before it was
+submitted (see Running).
 
-| row | limit | worst figure | at | range over corners or samples | run | status |
-|---|---|---|---|---|---|---|
-| sine_gain | -0.5 to +0.5 dB | -0.013 dB | tt | | sine | met |
-| ones_fraction | 0.61 to 0.64 | 0.629 | tt | 0.621 to 0.629 | ones | met |
-| ones_fraction_neg | 0.36 to 0.39 | 0.371 | tt | 0.371 to 0.379 | ones | met |
-| power | at most 5.4 mW | 5.18 mW | tt | | ones | met |
-| pm_ota | at least 55 deg | 60.1 deg | ff_cold | 60.1 to 67.6 | ota_loop | met |
-| pm_cm | at least 55 deg | 68.3 deg | ss_hot | 68.3 to 73.6 | cm_loop | met |
-| pm_cmfb | at least 55 deg | 76.5 deg | ff_cold | 76.5 to 83.6 | cmfb_loop | met |
-| pm_vc_buffer | at least 55 deg | 64.4 deg | ff_cold | 64.4 to 73.9 | vc_buffer | met |
-| drain_loop_pm (project row) | at least 55 deg | 87.2 deg | ss_hot | 87.2 to 87.7 | drain_loop | met |
-| startup | at most 50 us | no value | ss_hot | 4.3 to 15.9 us at the other corners | startup | open: reference on the tuning clamp |
-| ugf | -4 to +4 % | +13.3 % | ss_hot | -3.2 to +13.3 | ugf | open |
-| ugf_mismatch | -4 to +4 % | -34.7 % | ff_cold sample 8 | -34.7 to +4.2 (16 samples) | ugf | open |
-| gm_linearity | at most 0.5 % | 4.7 % | ff_cold | 2.5 to 4.7 | gm_lin | open |
-| gm_linearity_mismatch | at most 0.5 % | 8.1 % | ff_cold sample 8 | 2.1 to 8.1 (32 samples) | gm_lin | open |
-| noise | at most 70 uVrms | 138 uVrms | ff_cold, 85 C | 95 to 138 | noise | open |
-| sndr, model_agreement | | | | | | not built (model) |
-| logic_bench, logic_reset, flow_* | | | | | | not built (logic) |
+| row | limit | worst figure | at | range over corners or samples | run | from | status |
+|---|---|---|---|---|---|---|---|
+| sine_gain | -0.5 to +0.5 dB | -0.013 dB | tt | | sine | this commit (`make`) | met |
+| ones_fraction | 0.61 to 0.64 | 0.625 | tt | ONES_POS | ones | this commit | met |
+| ones_fraction_neg | 0.36 to 0.39 | 0.371 | tt | ONES_NEG | ones | this commit | met |
+| power | at most 5.4 mW | 5.12 mW | tt | vdd 4.97, vrefp 0.15, vcm 0.00 mW; vrefn absorbs 0.10 | ones | this commit (`make`) | met |
+| pm_ota | at least 55 deg | 60.1 deg | ff_cold | 60.1 to 67.6 | ota_loop | this commit | met |
+| pm_cm | at least 55 deg | 68.3 deg | ss_hot | 68.3 to 73.6 | cm_loop | landed | met |
+| pm_cmfb | at least 55 deg | 76.5 deg | ff_cold | 76.5 to 83.6 | cmfb_loop | this commit | met |
+| pm_vc_buffer | at least 55 deg | 64.4 deg | ff_cold | 64.4 to 73.9 | vc_buffer | landed | met |
+| drain_loop_pm (project row) | at least 55 deg | 87.2 deg | ss_hot | 87.2 to 87.7 | drain_loop | landed | met |
+| dac_settle_tau (project row) | at most 0.5 ns | 0.275 ns | ss_cold | 0.163 to 0.275 | dac_settle | this commit | met |
+| dead_state_recovery (project row) | at most 3 us | 1.63 us | ff_cold | 1.13 at ss_cold (1.16 at ss_hot, not a row corner) | dead_state | this commit | met |
+| startup | at most 50 us | STARTUP | | | startup | this commit | open |
+| ugf | -4 to +4 % | +13.3 % | ss_hot | -3.2 to +13.3 | ugf | landed | open |
+| ugf_mismatch | -4 to +4 % | -34.7 % | ff_cold sample 8 | -34.7 to +4.2 (16 samples) | ugf | landed | open |
+| gm_linearity | at most 0.5 % | 4.79 % | ff_cold | 2.64 to 4.79 | gm_lin (range sweep) | this commit | open |
+| gm_linearity_mismatch | at most 0.5 % | 8.1 % | ff_cold sample 8 | 2.1 to 8.1 (32 samples, tuned dVC alone) | gm_lin | landed | open |
+| noise | at most 70 uVrms | 138 uVrms | ff_cold, 85 C | 95 to 138; 112.9 at tt in this commit's run | noise | landed | open |
+| sndr, model_agreement | | | | | | | not built (model) |
+| logic_bench, logic_reset, flow_* | | | | | | | not built (logic) |
+
+The best figures of the attempts that were taken back (design notes, integration) were
+gm_linearity 0.69 to 1.14 %, noise 52 to 76 uVrms, and ugf -0.2 to -0.7 % at tt, ss_hot and
+ff_cold. Each broke another limit or the sign-off's run time when merged.
 
 doc/sine_tt.png, made by `make plot` (scripts/plot_sine.py) from the sine run of the last
 sign-off, shows the states and a moving average of the bit stream against the input.
@@ -79,12 +87,12 @@ sign-off, shows the states and a moving average of the bit stream against the in
 
 | cell | contents |
 |---|---|
-| wt_quad | four nfet_01v8_lvt, w=16 l=8 in int1 and the replica, w=2 l=8 in int2, and a res_high_po in the VC2 leg (50 ohm at w=16 l=8, width following W/L) |
-| wt_fold | degenerated PMOS top sources and PMOS cascodes from the quad drains to a summing node, and a cross-coupled pair on the quad drains that cancels most of their output conductance (its strength a parameter, int1's strength in the replica) |
+| wt_quad | four nfet_01v8_lvt, w=16 l=8 in int1 and the replica, w=2 l=8 in int2 |
+| wt_fold | degenerated PMOS top sources and PMOS cascodes from the quad drains to a summing node |
 | wt_cmloop | summing-node common-mode loop: sense pair, trimmed sinks, base sinks |
 | wt_ota | two-stage Miller OTA, resistive-sense CMFB |
 | wt_vcbuf | error amplifier and NMOS pass sink for VC1 and VC2 |
-| wt_tune | chopped replica unit, own filtered references, SC resistor with coarse and fine charging, tuning amplifier, VC2 clamp |
+| wt_tune | chopped replica unit, SC resistor, tuning amplifier, VC2 clamp |
 | wt_dloop | drain loop amplifier: holds the replica drains' average at vat, sets vtop |
 | wt_bias | constant-gm reference with start-up, vc1ref, vsum, vcm2 |
 | wt_comp | StrongARM with the k0 pair, NOR latch |
@@ -110,7 +118,7 @@ pfet_01v8_lvt at w=24 l=0.5:
 
 The quad's lowest overdrive is vcm - 0.25 V - VC2 - Vt(VSB = VC2). The quad drains sit
 0.55 V below vdd (the drain loop's target), so a quad device stays saturated down to
-vdd = 1.7 V at ss_cold. The PMOS top sources need about 0.2 V across their degeneration plus
+vdd = 1.7 V at ss_cold. The PMOS top sources need 0.2 V across their degeneration plus
 their own saturation voltage inside that 0.55 V, which is why every PMOS in the signal
 path is an lvt device.
 
@@ -138,29 +146,38 @@ at any sign-off corner, where the row is already open.
 ## Running
 
 Set-up on a fresh machine needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3
-and `signoff`; both make targets install numpy, matplotlib and pytest with pip first.
+and `signoff`; the make targets install numpy, matplotlib and pytest with pip first.
 
 | command | what it does |
 |---|---|
-| `make` | the whole modulator on transistors at typical: ones and sine benches |
+| `make` | the whole modulator on transistors at typical: ones and sine; a row that `signoff/pending` lists as not built does not stop it, any other open row or a failed run does |
 | `make test` | what CI runs: the measurement tests, `signoff/pending`, then `signoff run` |
+| `make crossings` | each block's shortest bench at the crossings of `benches/crossings.toml` |
+| `make vth`, `make plot` | the headroom thresholds; doc/sine_tt.png from the last sign-off |
 
-Run times of the whole sign-off on eight cores (2026-12-25), all cores busy:
+`make` ran to completion on a clean clone of these cells in 12.5 min (24.1 CPU-minutes).
+The whole sign-off of this commit did not run in this session. A run of the merged circuit
+described in the design notes was stopped after 20 minutes, because its tuning transients
+had become six to ten times slower, and the circuit was taken back to the first cut's cells.
+The last whole sign-off that landed took 67 min on eight cores. The CPU time of this
+commit's sign-off, from single runs timed in this session with other runs on the machine
+(gm_lin, ones, startup, sine, dead_state) and from the landed sign-off's run times (ugf,
+noise, cm_loop, drain_loop), comes to about 240 CPU-minutes, over the 150 that a 2-core machine allows inside CI's limit:
 
-| bench | runs | minutes a run | note |
+| bench | runs | minutes a run | CPU-minutes |
 |---|---|---|---|
-| gm_lin | 36 | 1.8 to 3.4 | 4.5 us tuning transient, then a DC sweep |
-| ugf | 20 | 2.2 to 3.4 | 7 us transient, dac resting; now 5.5 us with the dac toggling, not yet timed in a sign-off |
-| tune_loop | 4 | | 10 us transient, not yet timed in a sign-off |
-| noise, cm_loop, drain_loop | 4 each | under 2.6 | tuning transient, then AC or noise |
-| ota_loop, cmfb_loop, vc_buffer | 4 each | under 0.1 | AC |
-| startup | 4 | 24.4 to 28.6 | whole modulator, 12 us reference and 16 us judged run, 1 ns step |
-| ones | 4 | 22.9 to 26.2 | whole modulator, 19 us, 0.5 ns step |
-| sine | 1 | 15.6 | whole modulator, 18 us, 0.5 ns step; starts last, with few cores busy |
-| all of CI | | 59 | the plan allows 30 minutes; over budget |
+| gm_lin | 36 | 1.6 to 2.3 | about 70 |
+| ugf | 20 | 2.2 to 3.4 | about 55 |
+| ones | 4 | 12.4 | about 50 |
+| startup | 4 | 11 | about 44 |
+| sine | 1 | 12 | 12 |
+| noise, cm_loop, drain_loop | 4 each | under 2.5 | about 25 |
+| dead_state | 2 | 3.3 | 7 |
+| ota_loop, cmfb_loop, vc_buffer, dac_settle, fault | 4 each | under 0.3 | under 5 |
 
-A whole-modulator clock cycle costs 1.7 s of CPU with a few other runs on the machine and
-about 2.5 s with all cores busy, against the plan's 1.5 s (design notes, simulation cost).
+The start-up bench now runs once (20 us) instead of twice (28 us), and the whole-modulator
+decks use KLU. The tuning transients of gm_lin and ugf are the largest share, and a
+faster tuning loop is the lever left (design notes, integration).
 
 ## Open items
 

@@ -480,7 +480,8 @@ were not repeated.
 ## Integration
 
 The linearity, noise and tuning changes were first measured apart, then together. These
-are the failures the merged circuit showed.
+are the failures the merged circuit showed. None of these changes is in the circuit now
+(see the entry on the merged tuning cell below).
 
 **The larger quads broke the power row.** With every int1 quad and the replica at w=44.8
 l=20 (7x the area, W/L 2.24 to keep the tuned dVC under the clamp), the ones bench read
@@ -500,6 +501,24 @@ replica's fold is not a scaled copy of int1's. The drain pair strength of the re
 fold is now a parameter of wt_fold. A sweep at tt with w=16 quads read +2.4, +1.1 and
 -0.1 % at 2, 2.5 and 3 times the fold's own scale, so the replica's pair is as strong as
 int1's.
+
+**The merged tuning cell made the sign-off too slow to run.** A whole sign-off of the merged
+circuit (quads at w=16 l=8, the drain pair, the own tuning references with coarse and fine
+charging, the chopper in the quiet gap) was started on a clean clone and stopped after
+20 minutes. Its gm_lin runs took 10 to 18 min each against 1.6 min on the first cut's
+tuning cell, and its noise runs 6 min: the gated phases and their logic put many more
+time points into every tuning transient. At that rate the 36 gm_lin and 20 ugf runs alone
+need several CPU-hours, which no CI run can hold. The circuit was therefore taken back to
+the first cut's cells (with the start-up pull and the int2 OTA change), and the merged
+cells stay in the history as the record of these attempts. Taken back are the VC2-leg
+resistor and the drain pair (input cell), the larger quads, the two-device top sources,
+the degenerated sinks and the VC buffer capacitor (noise), and the own references, the
+coarse and fine charging and the chopper timing (tuning loop). Entries above that say
+"now" of these parts describe the circuit they were measured on. Kept from that work are the
+gm_lin sweep over the tuning range, the noise split and the dac settling bench with its
+row. Before the linearity, noise and tuning changes can come back, every tuning transient
+must cost less: a faster tuning loop that settles in about 1 us, or a DC search on the
+replica with a bench that compares it with the tuning transient.
 
 **The drain pair adds noise.** Its two devices put their noise current on the quad drains:
 12.4 uVrms at ff_cold, 85 C with the large quads (noise, split by block).
