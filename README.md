@@ -34,8 +34,8 @@ submitted (see Running).
 | row | limit | worst figure | at | range over corners or samples | run | from | status |
 |---|---|---|---|---|---|---|---|
 | sine_gain | -0.5 to +0.5 dB | -0.013 dB | tt | | sine | this commit (`make`) | met |
-| ones_fraction | 0.61 to 0.64 | 0.625 | tt | ONES_POS | ones | this commit | met |
-| ones_fraction_neg | 0.36 to 0.39 | 0.371 | tt | ONES_NEG | ones | this commit | met |
+| ones_fraction | 0.61 to 0.64 | 0.621 | ss_cold | 0.621 to 0.629 | ones | this commit | met |
+| ones_fraction_neg | 0.36 to 0.39 | 0.371 | tt | 0.371 to 0.375 | ones | this commit | met |
 | power | at most 5.4 mW | 5.12 mW | tt | vdd 4.97, vrefp 0.15, vcm 0.00 mW; vrefn absorbs 0.10 | ones | this commit (`make`) | met |
 | pm_ota | at least 55 deg | 60.1 deg | ff_cold | 60.1 to 67.6 | ota_loop | this commit | met |
 | pm_cm | at least 55 deg | 68.3 deg | ss_hot | 68.3 to 73.6 | cm_loop | landed | met |
@@ -44,7 +44,7 @@ submitted (see Running).
 | drain_loop_pm (project row) | at least 55 deg | 87.2 deg | ss_hot | 87.2 to 87.7 | drain_loop | landed | met |
 | dac_settle_tau (project row) | at most 0.5 ns | 0.275 ns | ss_cold | 0.163 to 0.275 | dac_settle | this commit | met |
 | dead_state_recovery (project row) | at most 3 us | 1.63 us | ff_cold | 1.13 at ss_cold (1.16 at ss_hot, not a row corner) | dead_state | this commit | met |
-| startup | at most 50 us | STARTUP | | | startup | this commit | open |
+| startup | at most 50 us | no value | ss_hot | tt 4.7, ff_cold 4.7 us; ss_cold 19.6 us before the int2 OTA change | startup | this commit | open: the loop ends within 10 mV of the tuning clamp |
 | ugf | -4 to +4 % | +13.3 % | ss_hot | -3.2 to +13.3 | ugf | landed | open |
 | ugf_mismatch | -4 to +4 % | -34.7 % | ff_cold sample 8 | -34.7 to +4.2 (16 samples) | ugf | landed | open |
 | gm_linearity | at most 0.5 % | 4.79 % | ff_cold | 2.64 to 4.79 | gm_lin (range sweep) | this commit | open |
