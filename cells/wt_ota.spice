@@ -1,10 +1,10 @@
-.subckt wt_ota inp inn outp outn vocm ib vdd vss cc_w=18.5 cc_l=18.5 rz_l=2.75 nt=8 no=20
+.subckt wt_ota inp inn outp outn vocm ib vdd vss cc_w=18.5 cc_l=18.5 rz_l=2.75 no=20
 
 * BIAS
 * ib termination, 5 uA unit device
 xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* input tail, nt units of 5 uA
-xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={nt}
+* input tail, 8 units for 40 uA
+xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
 * fixed load bias, 1 unit
 xmpn pbias ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * fixed load diode, 5 uA, mirrored 1:2
