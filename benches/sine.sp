@@ -28,7 +28,7 @@ rp2 p2s phi2 50
 
 xdut inp inn vcm vrefp vrefn clk phi1 phi2 dout vdd 0 waitune
 
-* KLU runs this transient about 15 % faster than the default solver with the same bits.
+* KLU solver for speed; it breaks .noise, which no whole-modulator deck runs
 .options klu
 
 .control
