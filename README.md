@@ -43,7 +43,7 @@ submitted (see Running).
 | pm_vc_buffer | at least 55 deg | 64.4 deg | ff_cold | 64.4 to 73.9 | vc_buffer | landed | met |
 | drain_loop_pm (project row) | at least 55 deg | 87.2 deg | ss_hot | 87.2 to 87.7 | drain_loop | landed | met |
 | dac_settle_tau (project row) | at most 0.5 ns | 0.275 ns | ss_cold | 0.163 to 0.275 | dac_settle | this commit | met |
-| dead_state_recovery (project row) | at most 3 us | 1.63 us | ff_cold | 1.13 at ss_cold (1.16 at ss_hot, not a row corner) | dead_state | this commit | met |
+| dead_state_recovery (project row) | at most 3 us | 1.63 us | ff_cold | 1.13 at ss_cold (1.16 at ss_hot, not a row corner) | dead_state | this commit, before the int2 OTA change | met |
 | startup | at most 50 us | no value | ss_hot | tt 4.7, ff_cold 4.7 us; ss_cold 19.6 us before the int2 OTA change | startup | this commit | open: the loop ends within 10 mV of the tuning clamp |
 | ugf | -4 to +4 % | +13.3 % | ss_hot | -3.2 to +13.3 | ugf | landed | open |
 | ugf_mismatch | -4 to +4 % | -34.7 % | ff_cold sample 8 | -34.7 to +4.2 (16 samples) | ugf | landed | open |
@@ -55,7 +55,8 @@ submitted (see Running).
 
 The best figures of the attempts that were taken back (design notes, integration) were
 gm_linearity 0.69 to 1.14 %, noise 52 to 76 uVrms, and ugf -0.2 to -0.7 % at tt, ss_hot and
-ff_cold. Each broke another limit or the sign-off's run time when merged.
+ff_cold. They were taken back with the merged circuit, which broke the power row and the
+sign-off's run time.
 
 doc/sine_tt.png, made by `make plot` (scripts/plot_sine.py) from the sine run of the last
 sign-off, shows the states and a moving average of the bit stream against the input.
