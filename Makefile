@@ -45,7 +45,7 @@ vth:
 # each block's shortest bench at the crossings of benches/crossings.toml, outside CI;
 # every run is logged, a missed row does not stop the others
 CROSSINGS := ss_cold_1v9 ff_hot_1v7 ss_cold_rc_low ss_hot_rc_low ff_cold_rc_high
-CROSSING_BENCHES := gm_lin cm_loop ota_loop cmfb_loop vc_buffer drain_loop dac_settle ugf dead_state
+CROSSING_BENCHES := gm_lin cm_loop ota_loop cmfb_loop vc_buffer drain_loop dac_settle ugf tune_loop dead_state
 crossings:
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \

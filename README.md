@@ -42,6 +42,7 @@ submitted (see Running).
 | pm_cmfb | at least 55 deg | 76.5 deg | ff_cold | 76.5 to 83.6 | cmfb_loop | this commit | met |
 | pm_vc_buffer | at least 55 deg | 64.4 deg | ff_cold | 64.4 to 73.9 | vc_buffer | landed | met |
 | drain_loop_pm (project row) | at least 55 deg | 87.2 deg | ss_hot | 87.2 to 87.7 | drain_loop | landed | met |
+| tune_loop_pm (project row) | at least 55 deg | 61.7 deg | ff_cold | 61.7 to 77.9 | tune_loop | this commit | met |
 | dac_settle_tau (project row) | at most 0.5 ns | 0.275 ns | ss_cold | 0.163 to 0.275 | dac_settle | this commit | met |
 | dead_state_recovery (project row) | at most 3 us | 1.63 us | ff_cold | 1.13 at ss_cold (1.16 at ss_hot, not a row corner) | dead_state | this commit, before the int2 OTA change | met |
 | startup | at most 50 us | no value | ss_hot | tt 4.7, ff_cold 4.7 us; ss_cold 19.6 us before the int2 OTA change | startup | this commit | open: the loop ends within 10 mV of the tuning clamp |
@@ -127,22 +128,34 @@ path is an lvt device.
 
 The sign-off corners pair slow process with low supply and fast process with high supply
 and cold. `make crossings` runs each block's shortest bench at the crossings that the
-specification's ranges also allow (`benches/crossings.toml`), outside CI. The last run was
-on the circuit of this sign-off (schematic), and it was cut short for time: the rows below
-ran in full, gm_lin finished at ff_hot_1v7 only, and cm_loop, drain_loop, ugf and
-dead_state were not run at any crossing.
+specification's ranges also allow (`benches/crossings.toml`), outside CI. Every figure
+below is from one such run of this commit's cells (signoff sim, one corner a run,
+schematic; tune_loop in a second run of the same cells).
 
-| crossing | process, vdd, temp, res and cap | pm_ota | pm_cmfb | pm_vc_buffer | dac_settle_tau | gm_lin |
-|---|---|---|---|---|---|---|
-| ss_cold_1v9 | ss, 1.9 V, -20 C, high | 65.7 deg | 83.6 deg | 89.2 deg | 0.29 ns | not finished |
-| ff_hot_1v7 | ff, 1.7 V, 85 C, low | 58.5 deg | 73.8 deg | 76.4 deg | 0.16 ns | 2.68 % |
-| ss_cold_rc_low | ss, 1.7 V, -20 C, low | 58.6 deg | 76.2 deg | 74.5 deg | 0.27 ns | not finished |
-| ss_hot_rc_low | ss, 1.7 V, 85 C, low | 56.9 deg | 73.3 deg | 72.6 deg | 0.23 ns | not finished |
-| ff_cold_rc_high | ff, 1.9 V, -20 C, high | 63.8 deg | 84.4 deg | 91.5 deg | 0.16 ns | not finished |
+| row | ss_cold_1v9 | ff_hot_1v7 | ss_cold_rc_low | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|---|
+| process, vdd, temp | ss, 1.9 V, -20 C | ff, 1.7 V, 85 C | ss, 1.7 V, -20 C | ss, 1.7 V, 85 C | ff, 1.9 V, -20 C |
+| res and cap | high | low | low | low | high |
+| pm_ota, deg | 65.7 | 58.5 | 58.6 | 56.9 | 63.8 |
+| pm_cm, deg | 75.0 | 69.0 | 64.7 | 66.0 | 77.7 |
+| pm_cmfb, deg | 83.6 | 73.7 | 76.2 | 73.3 | 84.4 |
+| pm_vc_buffer, deg | 74.5 | 61.5 | 59.1 | 57.2 | 77.4 |
+| drain_loop_pm, deg | 88.2 | 86.3 | 87.7 | 87.5 | 89.0 |
+| tune_loop_pm, deg | 72.2 | 77.9 | 66.8 | 78.3 | 71.3 |
+| dac_settle_tau, ns | 0.30 | 0.17 | 0.27 | 0.24 | 0.16 |
+| ugf, % | -0.03 | -0.11 | -3.08 | +0.73 | **-5.68** |
+| gm_linearity, % | **4.06** | **5.14** | **5.74** | **3.02** | **5.87** |
+| dead_state_recovery, us | 1.69 | **no value** | 0.81 | **no value** | 1.47 |
 
-No block stopped working at a crossing it reached. Every margin row holds there, the least
-being pm_ota at ss_hot_rc_low (56.9 degrees). gm_lin at ff_hot_1v7 reads 2.68 %, worse than
-at any sign-off corner, where the row is already open.
+Bold figures miss their limits. Every margin row holds at every crossing, the least being
+pm_ota at ss_hot_rc_low (56.9 degrees). Three findings stay open in `signoff/pending`:
+
+- gm_linearity, open at every sign-off corner (2.64 to 4.79 %), is worse at three
+  crossings, up to 5.87 % at ff_cold_rc_high.
+- ugf reads -5.68 % at ff_cold_rc_high, where the sign-off corners stay within -3.2 to +13.3 %.
+- dead_state at ff_hot_1v7 and at ss_hot_rc_low: the loop leaves the stuck state and
+  toggles, but int2's summing-node common mode rests 68 and 75 mV below vsum at the end of
+  the run, outside the row's 50 mV window, so the bench gives no value there.
 
 ## Running
 

@@ -334,6 +334,28 @@ is highest.
 The fit leaves an rms misfit of 0.7 to 1.4 % of the step, mostly a dead time of about one
 chopper cycle at the start that a second-order step does not have.
 
+**Tuning loop margin.** The project row tune_loop_pm judges the master loop from its
+response to a 4 % step of the clock period, with the switched capacitor clocked: the
+loop retunes to a G 3.8 % lower, and a second-order fit to the two-period means of
+vc2 - vc1 gives the damping and so the margin. On the first cut's tuning cell it reads
+73.5 degrees at tt, 73.8 at ss_cold, 77.9 at ss_hot and 61.7 at ff_cold (tune_loop,
+schematic), where the tuned dVC is lowest and the loop fastest (906 kHz natural frequency
+against 610 kHz at tt).
+
+**A search for the tuned dVC missed the loop by about 3 %.** To spare the tuning
+transient in gm_lin, noise, cm_loop and drain_loop, a search on each sample's own replica
+was tried, with a bench comparing it against the transient at each corner (tune_compare,
+not kept). The DC form holds the replica's fold outputs at vsum and its chopper in each
+state, and matches the odd part of the replica current to G = 2 fs Cs, with Cs read from
+the instance: -3.00 % at tt and -2.86 % at ss_hot against the loop. A clocked form opens
+the loop at the tuning amplifier's inputs, holds sp and sn at vsum, and nulls the mean
+current into the holds at two dVC: +2.86 % at tt (+2.91 % over a window twice as long)
+and +3.47 % at ss_cold. In the running loop sp - sn rests at -10 mV and their mean 16 mV
+below vsum (tt), which the tuning amplifier sets and neither form reproduces. The search
+would also have saved little: a gm_lin run at the ss_cold_1v9 crossing took 68 s of CPU,
+of which its 4.5 us transient took 25 s and its three DC sweeps of 53 points the rest. The
+benches keep the tuning transient.
+
 ## Common-mode loops
 
 **Summing-node sinks sized against the wrong current.** With the dac lines idle the int1
@@ -518,7 +540,32 @@ coarse and fine charging and the chopper timing (tuning loop). Entries above tha
 gm_lin sweep over the tuning range, the noise split and the dac settling bench with its
 row. Before the linearity, noise and tuning changes can come back, every tuning transient
 must cost less: a faster tuning loop that settles in about 1 us, or a DC search on the
-replica with a bench that compares it with the tuning transient.
+replica with a bench that compares it with the tuning transient. (The first cut's own
+benches turned out to fit the budget; see simulation cost.)
+
+**Linearity cells on the first-cut tuning cell (attempt 4 at gm_linearity).** The VC2-leg
+resistor (50 ohm at w=16 l=8) and the drain pair (tail 10 uA at wx=537) were put back alone,
+on the first cut's tuning cell, with the replica's pair as strong as int1's (signoff sim,
+one bench and one corner a run, schematic):
+
+| row | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| gm_linearity | 1.07 % | 1.13 % | 0.72 % | 1.24 % |
+| ugf | +10.9 % | +12.0 % | +41.7 % | +0.9 % |
+| startup | 6.19 us | not settled at 20 us | tunes onto the clamp (0.336 V) | 8.72 us |
+| noise (85 C) | 106.7 uVrms | 86.6 | 86.6 | 136.4 |
+| power | 5.19 mW | | | |
+
+Every margin row held (pm_ota 60.1 to 67.6, pm_cm 68.3 to 74.9, pm_cmfb 76.5 to 83.6,
+pm_vc_buffer 64.3 to 73.8, drain_loop_pm 85.2 to 87.0, tune_loop_pm 61.5 to 77.3 degrees),
+ones fractions and dead_state held, sine_gain read +0.026 dB. The tuning did not follow:
+int1 gains signal from its pair while the replica, whose drains swing with the chopped
+full-scale signal, does not. One knob, the replica pair's wx, swept with ugf (tt, ss_hot):
+20: +9.3, +20.4 %; 192: +9.2, +24.9 %; 537: +10.9, +41.7 %; 800: +14.1, +46.8 %;
+1100: +20.4, +26.0 %; 1600: +43.0, +25.7 %. No value brings either corner inside 4 %, so
+the cells stay the first cut's. A replica that sees int1's small-signal drain condition
+(its own unchopped pair, or the pair's strength set by the replica's drain swing) is the
+step this leaves.
 
 **The drain pair adds noise.** Its two devices put their noise current on the quad drains:
 12.4 uVrms at ff_cold, 85 C with the large quads (noise, split by block).
@@ -604,6 +651,24 @@ is not sized yet.
 **ngspice time step.** A second `tran` with a smaller step than the first failed on a clock
 edge with "timestep too small". Every `tran` of a deck uses the same step.
 
+## Crossings
+
+**int2's summing nodes rest low when hot at 1.7 V with low resistors.** At the crossings
+ff_hot_1v7 and ss_hot_rc_low, dead_state gives no value: the loop leaves the stuck state
+and toggles, but int2's summing-node common mode ends 68 and 75 mV below vsum, outside
+the row's 50 mV window (make crossings, schematic). A probe of the same run at
+ff_hot_1v7 (mean over 2.5 to 3 us) finds s2p and s2n at 0.770 V against vsum 0.836 V,
+with 0.125 V across the trim sinks' poly and 0.254 V across the base sinks', so the trim
+sinks still carry about 55 % of the sink current. The int2 fold delivers less cascode
+current there than the base-plus-half-trim current its cm loop is centred on, and the
+loop's proportional gain (a sense pair into a mirror) takes about 66 mV of error to cut
+the trim that far. Open: re-centre int2's base sinks over the corners and crossings, or
+give the loop more gain; the finding stays in `signoff/pending`.
+
+**ugf at ff_cold_rc_high.** The first integrator reads -5.68 % at ff, 1.9 V, -20 C with
+res and cap high, against -3.2 % at ff_cold (make crossings, schematic). It is listed
+with the ugf row's other misses; not traced.
+
 ## Simulation cost
 
 **Whole-modulator runs cost 2.4 s of CPU a clock cycle.** The ones run at tt took 24.7 min
@@ -631,3 +696,12 @@ differences must.
 stays. The whole
 sign-off still takes about an hour on eight cores, twice the plan's budget; the ugf and
 gm_lin tuning transients take the first 20 minutes.
+
+**The run-time estimate of 240 CPU-minutes was taken on a crowded machine.** Timed again
+with eight single runs at a time on the eight cores and nothing else running (signoff sim,
+one bench at tt a run, this commit's cells), a run costs: ones 4.3 min, startup 4.2,
+sine 4.1, dead_state 1.2, gm_lin 1.1, ugf 0.8, tune_loop 1.0, noise, cm_loop and
+drain_loop 0.5 each, dac_settle 0.35, the other benches under 0.1. Over the sign-off's
+runs (four corners, the fixed-seed samples, the planted fault) that is about 110
+CPU-minutes. The earlier figures came from runs that shared the machine with up to 30
+other simulations. The whole sign-off's own figure is in the README.
