@@ -8,7 +8,8 @@ from waitune_meas.waveform import read_wrdata  # noqa: E402
 
 PERIOD = 31.25e-9
 VCM = 1.2                 # the bench's input common mode, x1's by design
-NAMES = ["vc2", "x1p", "x1n", "s1p", "s1n", "x2p", "x2n", "s2p", "s2n", "vc1", "vsum", "vcm2"]
+NAMES = ["vc2", "x1p", "x1n", "s1p", "s1n", "x2p", "x2n", "s2p", "s2n", "vc1", "vsum", "vcm2",
+         "slo", "shi"]
 
 
 def main():
@@ -16,6 +17,8 @@ def main():
     time, ramp = read_wrdata(os.path.join(run, "startup_ramp.txt"), NAMES)
     design = {"x1_cm": VCM, "sum1_cm": ramp["vsum"][-1], "x2_cm": ramp["vcm2"][-1],
               "sum2_cm": ramp["vsum"][-1]}
+    ramp["clamp_lo"] = ramp["slo"] - ramp["vc1"]
+    ramp["clamp_hi"] = ramp["shi"] - ramp["vc1"]
     steady(time, ramp, PERIOD)
     times, worst = settle(time, ramp, time, ramp, PERIOD, design)
     for name, value in times.items():

@@ -27,8 +27,8 @@ xdut inp inn vcm vrefp vrefn clk phi1 phi2 dout vdd 0 waitune
 
 .control
 set num_threads=1
-save v(xdut.vc2) v(xdut.vc1) v(xdut.x1p) v(xdut.x1n) v(xdut.s1p) v(xdut.s1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint2.s2p) v(xdut.xint2.s2n) v(xdut.vsum) v(xdut.vcm2)
+save v(xdut.vc2) v(xdut.vc1) v(xdut.x1p) v(xdut.x1n) v(xdut.s1p) v(xdut.s1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint2.s2p) v(xdut.xint2.s2n) v(xdut.vsum) v(xdut.vcm2) v(xdut.xtune.slo) v(xdut.xtune.shi)
 tran 0.1n 20u 0 1n
-wrdata startup_ramp.txt v(xdut.vc2) v(xdut.x1p) v(xdut.x1n) v(xdut.s1p) v(xdut.s1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint2.s2p) v(xdut.xint2.s2n) v(xdut.vc1) v(xdut.vsum) v(xdut.vcm2)
+wrdata startup_ramp.txt v(xdut.vc2) v(xdut.x1p) v(xdut.x1n) v(xdut.s1p) v(xdut.s1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint2.s2p) v(xdut.xint2.s2n) v(xdut.vc1) v(xdut.vsum) v(xdut.vcm2) v(xdut.xtune.slo) v(xdut.xtune.shi)
 .endc
 .end

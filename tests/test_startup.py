@@ -8,12 +8,14 @@ PERIOD = 1e-6
 DESIGN = {"x1_cm": 1.2, "sum1_cm": 0.85, "x2_cm": 0.85, "sum2_cm": 0.85}
 
 
-def record(tau_vc2=2e-6, tau_cm=1e-6, stop=40e-6, vc2=0.28, cm_shift=0.0, ripple=0.0):
+def record(tau_vc2=2e-6, tau_cm=1e-6, stop=40e-6, vc2=0.28, cm_shift=0.0, ripple=0.0,
+           clamp=(0.06, 0.32)):
     time = np.linspace(0, stop, int(stop / PERIOD) * 50 + 1)
     rise = 1 - np.exp(-time / tau_vc2)
     cm = 1 - np.exp(-time / tau_cm)
     wobble = ripple * np.sin(2 * np.pi * time / PERIOD)
-    wave = {"vc2": 0.08 + (vc2 - 0.08) * rise, "vc1": np.full_like(time, 0.08)}
+    wave = {"vc2": 0.08 + (vc2 - 0.08) * rise, "vc1": np.full_like(time, 0.08),
+            "clamp_lo": np.full_like(time, clamp[0]), "clamp_hi": np.full_like(time, clamp[1])}
     for pair, level in (("x1", 1.2), ("s1", 0.85), ("x2", 0.85), ("s2", 0.85)):
         wave[pair + "p"] = (level + cm_shift) * cm + wobble
         wave[pair + "n"] = (level + cm_shift) * cm - wobble
@@ -57,6 +59,32 @@ def test_reference_on_a_clamp_fails():
     with pytest.raises(MeasurementError):
         settle(ref_time, ref, ref_time, ref, PERIOD, DESIGN, final_cycles=10)
     ref_time, ref = record(vc2=0.08 + 0.062)
+    with pytest.raises(MeasurementError):
+        settle(ref_time, ref, ref_time, ref, PERIOD, DESIGN, final_cycles=10)
+
+
+def test_clamp_is_the_measured_one():
+    # 0.318 V sits on a 0.32 V clamp, and is 36 mV clear of a 0.354 V one
+    ref_time, ref = record(vc2=0.08 + 0.318, clamp=(0.068, 0.354))
+    times, _ = settle(ref_time, ref, ref_time, ref, PERIOD, DESIGN, final_cycles=10)
+    assert times["vc2"] > 0
+    ref_time, ref = record(vc2=0.08 + 0.348, clamp=(0.068, 0.354))
+    with pytest.raises(MeasurementError):
+        settle(ref_time, ref, ref_time, ref, PERIOD, DESIGN, final_cycles=10)
+    # 0.075 V is clear of a 0.06 V lower threshold, not of a 0.068 V one
+    ref_time, ref = record(vc2=0.08 + 0.075, clamp=(0.068, 0.354))
+    with pytest.raises(MeasurementError):
+        settle(ref_time, ref, ref_time, ref, PERIOD, DESIGN, final_cycles=10)
+    ref_time, ref = record(vc2=0.08 + 0.075, clamp=(0.06, 0.32))
+    settle(ref_time, ref, ref_time, ref, PERIOD, DESIGN, final_cycles=10)
+
+
+def test_missing_or_inverted_clamp_fails():
+    ref_time, ref = record()
+    del ref["clamp_hi"]
+    with pytest.raises(KeyError):
+        settle(ref_time, ref, ref_time, ref, PERIOD, DESIGN, final_cycles=10)
+    ref_time, ref = record(clamp=(0.32, 0.06))
     with pytest.raises(MeasurementError):
         settle(ref_time, ref, ref_time, ref, PERIOD, DESIGN, final_cycles=10)
 

@@ -6,8 +6,7 @@ from .waveform import MeasurementError, cycle_average, settling_time
 TUNING_TOLERANCE = 0.01   # of the reference control voltage
 CM_TOLERANCE = 0.010      # V, cycle average
 DESIGN_WINDOW = 0.050     # V, a reference common mode this far from design is a stuck loop
-CLAMP = (0.060, 0.320)    # V, the tuning clamp on vc2 - vc1
-CLAMP_MARGIN = 0.010
+CLAMP_MARGIN = 0.010      # V, a reference this close to a clamp threshold sits on it
 
 
 def final_value(time, value, period, span):
@@ -49,8 +48,10 @@ def common_modes(wave):
 def settle(ref_time, ref, ramp_time, ramp, period, design, final_cycles=64):
     """Settling time of every judged quantity of the ramp run, in seconds.
 
-    ref and ramp hold vc2, vc1 and the common-mode pairs. design maps each common
-    mode to its design value. Final values are means over the last final_cycles periods
+    ref and ramp hold vc2, vc1 and the common-mode pairs; ref also holds clamp_lo and
+    clamp_hi, the tuning clamp's thresholds over vc1 as the run measured them (they
+    move with the resistor corner and temperature). design maps each common mode to
+    its design value. Final values are means over the last final_cycles periods
     of the reference, long against the pattern-dependent wander of the common modes.
     Returns a dict of settling times and the worst one;
     any quantity still outside its tolerance at the end of the ramp run, a reference
@@ -59,8 +60,13 @@ def settle(ref_time, ref, ramp_time, ramp, period, design, final_cycles=64):
     span = final_cycles * period
     vc2_ref = final_value(ref_time, ref["vc2"], period, span)
     control = vc2_ref - final_value(ref_time, ref["vc1"], period, span)
-    if not CLAMP[0] + CLAMP_MARGIN < control < CLAMP[1] - CLAMP_MARGIN:
-        raise MeasurementError(f"reference vc2 - vc1 = {control:.4f} V sits on the clamp")
+    low = final_value(ref_time, ref["clamp_lo"], period, span)
+    high = final_value(ref_time, ref["clamp_hi"], period, span)
+    if not 0 < low < high:
+        raise MeasurementError(f"clamp thresholds {low:.4f} and {high:.4f} V make no range")
+    if not low + CLAMP_MARGIN < control < high - CLAMP_MARGIN:
+        raise MeasurementError(
+            f"reference vc2 - vc1 = {control:.4f} V sits on the clamp ({low:.4f} to {high:.4f} V)")
 
     targets = {"vc2": (ramp["vc2"], vc2_ref, TUNING_TOLERANCE * vc2_ref)}
     ref_cm = common_modes(ref)

@@ -45,7 +45,7 @@ submitted (see Running).
 | tune_loop_pm (project row) | at least 55 deg | 61.7 deg | ff_cold | 61.7 to 77.9 | tune_loop | this commit | met |
 | dac_settle_tau (project row) | at most 0.5 ns | 0.275 ns | ss_cold | 0.163 to 0.275 | dac_settle | this commit | met |
 | dead_state_recovery (project row) | at most 3 us | 1.63 us | ff_cold | 1.13 at ss_cold (1.16 at ss_hot, not a row corner) | dead_state | this commit, before the int2 OTA change | met |
-| startup | at most 50 us | no value | ss_hot | tt 4.7, ff_cold 4.7 us; ss_cold 19.6 us before the int2 OTA change | startup | this commit | open: the loop ends within 10 mV of the tuning clamp |
+| startup | at most 50 us | 19.9 us | ss_cold | 4.66 to 19.9 | startup | this commit | met |
 | ugf | -4 to +4 % | +13.3 % | ss_hot | -3.2 to +13.3 | ugf | landed | open |
 | ugf_mismatch | -4 to +4 % | -34.7 % | ff_cold sample 8 | -34.7 to +4.2 (16 samples) | ugf | landed | open |
 | gm_linearity | at most 0.5 % | 4.79 % | ff_cold | 2.64 to 4.79 | gm_lin (range sweep) | this commit | open |

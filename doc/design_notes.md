@@ -334,6 +334,17 @@ is highest.
 The fit leaves an rms misfit of 0.7 to 1.4 % of the step, mostly a dead time of about one
 chopper cycle at the start that a second-order step does not have.
 
+**The start-up check took the tuning clamp at its nominal thresholds.** It failed any
+run whose final vc2 - vc1 came within 10 mV of 60 or 320 mV, and so failed ss_hot, where
+the loop ends at 0.3175 V. The clamp's thresholds are 2.5 uA across two poly resistors
+over vc1, and they move with the resistor corner and temperature: at ss_hot the upper one
+sits at 354 mV and the lower at 68 mV (operating point of the tuning cell, schematic).
+The comparator's gain turns the clamp fully off 36 mV below its threshold, so the loop
+was never on it. The start-up deck now records both thresholds, and the check uses them.
+With it the startup row reads 4.72 us at tt, 19.9 us at ss_cold, 9.97 us at ss_hot and
+4.66 us at ff_cold (startup, schematic, signoff sim), the slowest quantity at each
+being int2's summing-node common mode.
+
 **Tuning loop margin.** The project row tune_loop_pm judges the master loop from its
 response to a 4 % step of the clock period, with the switched capacitor clocked: the
 loop retunes to a G 3.8 % lower, and a second-order fit to the two-period means of
