@@ -339,9 +339,9 @@ run whose final vc2 - vc1 came within 10 mV of 60 or 320 mV, and so failed ss_ho
 the loop ends at 0.3175 V. The clamp's thresholds are 2.5 uA across two poly resistors
 over vc1, and they move with the resistor corner and temperature: at ss_hot the upper one
 sits at 354 mV and the lower at 68 mV (operating point of the tuning cell, schematic).
-With vc2ref forced and swept at ss_hot (DC, schematic), the clamp sink takes under 5 nA
-up to 345 mV over vc1, 86 nA at 350 mV and 0.7 uA at 355 mV, so at 0.3175 V the loop was
-never on it. The start-up deck now records both thresholds, and the check uses them.
+With vc2ref forced and swept at ss_hot (DC, schematic), the current into the forcing
+source stays between 4 and 12 nA up to 345 mV over vc1, then reaches 86 nA at 350 mV and
+0.7 uA at 355 mV, so at 0.3175 V the loop was never on it. The start-up deck now records both thresholds, and the check uses them.
 With it the startup row reads 4.72 us at tt, 19.9 us at ss_cold, 9.97 us at ss_hot and
 4.66 us at ff_cold (startup, schematic, signoff sim), the slowest quantity at each
 being int2's summing-node common mode.
