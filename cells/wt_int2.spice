@@ -8,7 +8,8 @@ xd2 da db dacn dacp vc1 vc2 vss wt_quad w=2 l=8
 
 * RETURN PATH, 88 uA of quad current a side plus 20 uA through the cascodes
 xf da db s2n s2p vtop vgc vdd vss wt_fold wt=92 wc=18
-xcm s2p s2n s2p s2n vsum vbn ibc vdd vss wt_cmloop s=1.2
+* base sinks at one fifth: at full strength the loop rested 77 mV low at ss_hot_rc_low
+xcm s2p s2n s2p s2n vsum vbn ibc vdd vss wt_cmloop s=1.2 kb=0.2
 
 * INTEGRATOR, b1 = 0.75 from x1 and b2 = 0.375 from the dac
 * 40 uA output sinks, against about 24 uA of peak int2 current through C2

@@ -44,8 +44,8 @@ submitted (see Running).
 | drain_loop_pm (project row) | at least 55 deg | 87.2 deg | ss_hot | 87.2 to 87.7 | drain_loop | landed | met |
 | tune_loop_pm (project row) | at least 55 deg | 61.7 deg | ff_cold | 61.7 to 77.9 | tune_loop | this commit | met |
 | dac_settle_tau (project row) | at most 0.5 ns | 0.275 ns | ss_cold | 0.163 to 0.275 | dac_settle | this commit | met |
-| dead_state_recovery (project row) | at most 3 us | 1.63 us | ff_cold | 1.13 at ss_cold (1.16 at ss_hot, not a row corner) | dead_state | this commit, before the int2 OTA change | met |
-| startup | at most 50 us | 19.9 us | ss_cold | 4.66 to 19.9 | startup | this commit | met |
+| dead_state_recovery (project row) | at most 3 us | 1.31 us | ff_cold | 1.19 at ss_cold; 0.75 to 1.50 at the five crossings | dead_state | this commit | met |
+| startup | at most 50 us | 18.4 us | ss_cold | 4.28 to 18.4 | startup | this commit | met |
 | ugf | -4 to +4 % | +13.3 % | ss_hot | -3.2 to +13.3 | ugf | landed | open |
 | ugf_mismatch | -4 to +4 % | -34.7 % | ff_cold sample 8 | -34.7 to +4.2 (16 samples) | ugf | landed | open |
 | gm_linearity | at most 0.5 % | 4.79 % | ff_cold | 2.64 to 4.79 | gm_lin (range sweep) | this commit | open |
@@ -129,8 +129,10 @@ path is an lvt device.
 The sign-off corners pair slow process with low supply and fast process with high supply
 and cold. `make crossings` runs each block's shortest bench at the crossings that the
 specification's ranges also allow (`benches/crossings.toml`), outside CI. Every figure
-below is from one such run of this commit's cells (signoff sim, one corner a run,
-schematic; tune_loop in a second run of the same cells).
+below is from one such run (signoff sim, one corner a run, schematic) of this commit's
+cells; tune_loop ran in a second run, and dead_state in a third after int2's base sinks
+changed (the only cell change since, and dead_state is the only one of these benches that
+holds int2).
 
 | row | ss_cold_1v9 | ff_hot_1v7 | ss_cold_rc_low | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|
@@ -145,17 +147,19 @@ schematic; tune_loop in a second run of the same cells).
 | dac_settle_tau, ns | 0.30 | 0.17 | 0.27 | 0.24 | 0.16 |
 | ugf, % | -0.03 | -0.11 | -3.08 | +0.73 | **-5.68** |
 | gm_linearity, % | **4.06** | **5.14** | **5.74** | **3.02** | **5.87** |
-| dead_state_recovery, us | 1.69 | **no value** | 0.81 | **no value** | 1.47 |
+| dead_state_recovery (project row) | at most 3 us | 1.31 us | ff_cold | 1.19 at ss_cold; 0.75 to 1.50 at the five crossings | dead_state | this commit | met |
 
 Bold figures miss their limits. Every margin row holds at every crossing, the least being
-pm_ota at ss_hot_rc_low (56.9 degrees). Three findings stay open in `signoff/pending`:
+pm_ota at ss_hot_rc_low (56.9 degrees). Two findings stay open in `signoff/pending`:
 
 - gm_linearity, open at every sign-off corner (2.64 to 4.79 %), is worse at three
   crossings, up to 5.87 % at ff_cold_rc_high.
 - ugf reads -5.68 % at ff_cold_rc_high, where the sign-off corners stay within -3.2 to +13.3 %.
-- dead_state at ff_hot_1v7 and at ss_hot_rc_low: the loop leaves the stuck state and
-  toggles, but int2's summing-node common mode rests 68 and 75 mV below vsum at the end of
-  the run, outside the row's 50 mV window, so the bench gives no value there.
+
+A third was mended: with the first cut's int2 sinks, dead_state gave no value at
+ff_hot_1v7 and ss_hot_rc_low, because int2's summing-node common mode rested 68 and 75 mV
+below vsum, outside the row's 50 mV window. int2's base sinks now run at one fifth of
+their first-cut current (design notes, crossings).
 
 ## Running
 
@@ -183,7 +187,7 @@ noise, cm_loop, drain_loop), comes to about 240 CPU-minutes, over the 150 that a
 | gm_lin | 36 | 1.6 to 2.3 | about 70 |
 | ugf | 20 | 2.2 to 3.4 | about 55 |
 | ones | 4 | 12.4 | about 50 |
-| startup | 4 | 11 | about 44 |
+| startup | at most 50 us | 18.4 us | ss_cold | 4.28 to 18.4 | startup | this commit | met |
 | sine | 1 | 12 | 12 |
 | noise, cm_loop, drain_loop | 4 each | under 2.5 | about 25 |
 | dead_state | 2 | 3.3 | 7 |

@@ -665,8 +665,8 @@ edge with "timestep too small". Every `tran` of a deck uses the same step.
 
 ## Crossings
 
-**int2's summing nodes rest low when hot at 1.7 V with low resistors.** At the crossings
-ff_hot_1v7 and ss_hot_rc_low, dead_state gives no value: the loop leaves the stuck state
+**int2's summing nodes rested low when hot at 1.7 V with low resistors.** At the crossings
+ff_hot_1v7 and ss_hot_rc_low, dead_state gave no value with the first cut's int2 sinks: the loop leaves the stuck state
 and toggles, but int2's summing-node common mode ends 68 and 75 mV below vsum, outside
 the row's 50 mV window (make crossings, schematic). A probe of the same run at
 ff_hot_1v7 (mean over 2.5 to 3 us) finds s2p and s2n at 0.770 V against vsum 0.836 V,
@@ -674,8 +674,36 @@ with 0.125 V across the trim sinks' poly and 0.254 V across the base sinks', so 
 sinks still carry about 55 % of the sink current. The int2 fold delivers less cascode
 current there than the base-plus-half-trim current its cm loop is centred on, and the
 loop's proportional gain (a sense pair into a mirror) takes about 66 mV of error to cut
-the trim that far. Open: re-centre int2's base sinks over the corners and crossings, or
-give the loop more gain; the finding stays in `signoff/pending`.
+the trim that far.
+
+The probe over the four corners and four crossings (3 us from the stuck state, means over
+2.5 to 3 us, schematic) shows why: the sense pair's d1 branch carries 4.1 to 5.2 uA
+everywhere, as the trim needs, while its tail follows the bias current from 9.9 uA at
+ss_cold to 20.3 uA at ss_hot_rc_low, and so do the base sinks (7.5 to 16.2 uA). The
+cascode current they all sink stays at 30 to 34 uA. Where the bias is high, the base
+sinks leave little for the trim and the tail gives the vsum side most of its current, so
+the pair must sit far off balance. The int2 summing-node error, s2 common mode less vsum,
+for a few settings of the base sinks (kb, their share of the first cut's) and the trim
+mirror (kt, its ratio to the sensed current):
+
+| kb, kt | tt | ss_cold | ss_hot | ff_cold | ff_hot_1v7 | ss_hot_rc_low | ff_cold_rc_high | ss_cold_rc_low |
+|---|---|---|---|---|---|---|---|---|
+| 1, 4 (first cut) | -24 mV | +3 | -38 | -17 | -65 | -77 | +1 | -25 |
+| 0.2, 4.6 | -9 | +15 | -15 | -3 | -36 | -44 | +13 | -8 |
+| 0.2, 5.2 | -20 | +1 | -29 | -14 | -47 | -56 | -1 | -20 |
+| 0.15, 5.0 | -14 | +7 | -24 | -10 | -42 | -51 | +4 | -15 |
+| 0.2, 4 | +7 | +37 | +2 | +12 | -20 | -27 | +31 | +8 |
+| 0.15, 4 | +11 | +40 | +6 | +14 | -18 | -22 | +32 | +10 |
+
+A larger trim ratio moves every corner down, a smaller base share lifts the hot corners
+most. int2's base sinks now run at one fifth (kb = 0.2, longer poly for the same 0.2 V)
+with the trim ratio kept at 4, which brings the spread from -77..+3 mV to -27..+37 mV.
+int1 and the replica keep kb = 1; int1's summing-node error reads -28 to +30 mV in the
+same probe. With the change (signoff sim, schematic), dead_state recovers in 1.19 us at
+ss_cold and 1.31 us at ff_cold, and in 0.75 to 1.50 us at all five crossings; startup
+reads 4.28 us at tt, 18.4 at ss_cold, 9.06 at ss_hot and 9.72 at ff_cold (int2's
+summing-node common mode is the slowest quantity at all but tt); the ones fractions and
+the power at tt (5.12 mW) hold.
 
 **ugf at ff_cold_rc_high.** The first integrator reads -5.68 % at ff, 1.9 V, -20 C with
 res and cap high, against -3.2 % at ff_cold (make crossings, schematic). It is listed
