@@ -147,7 +147,7 @@ holds int2).
 | dac_settle_tau, ns | 0.30 | 0.17 | 0.27 | 0.24 | 0.16 |
 | ugf, % | -0.03 | -0.11 | -3.08 | +0.73 | **-5.68** |
 | gm_linearity, % | **4.06** | **5.14** | **5.74** | **3.02** | **5.87** |
-| dead_state_recovery (project row) | at most 3 us | 1.31 us | ff_cold | 1.19 at ss_cold; 0.75 to 1.50 at the five crossings | dead_state | this commit | met |
+| dead_state_recovery, us | 1.50 | 0.75 | 1.03 | 0.84 | 1.47 |
 
 Bold figures miss their limits. Every margin row holds at every crossing, the least being
 pm_ota at ss_hot_rc_low (56.9 degrees). Two findings stay open in `signoff/pending`:
@@ -187,7 +187,7 @@ noise, cm_loop, drain_loop), comes to about 240 CPU-minutes, over the 150 that a
 | gm_lin | 36 | 1.6 to 2.3 | about 70 |
 | ugf | 20 | 2.2 to 3.4 | about 55 |
 | ones | 4 | 12.4 | about 50 |
-| startup | at most 50 us | 18.4 us | ss_cold | 4.28 to 18.4 | startup | this commit | met |
+| startup | 4 | 11 | about 44 |
 | sine | 1 | 12 | 12 |
 | noise, cm_loop, drain_loop | 4 each | under 2.5 | about 25 |
 | dead_state | 2 | 3.3 | 7 |
