@@ -24,7 +24,9 @@ rload4 ib4 0 100k
 rload5 ib5 0 100k
 
 * INPUT CELL AND DAC CELL, dac lines idle at vcm
-* A resting dac cell would pull G1 x 1 V off one cascode, which the switching dac never does.
+* The cell is judged without the dac's current. In the modulator the dac cell always sits
+* in one state or the other, which shifts the cascode currents and makes the cell far less
+* linear (design notes, tuning loop); this bench does not show that.
 vd dif 0 0
 einp inps vcm dif 0 0.5
 einn inns vcm dif 0 -0.5

@@ -46,8 +46,8 @@ submitted (see Running).
 | dac_settle_tau (project row) | at most 0.5 ns | 0.275 ns | ss_cold | 0.163 to 0.275 | dac_settle | this commit | met |
 | dead_state_recovery (project row) | at most 3 us | 1.31 us | ff_cold | 1.19 at ss_cold; 0.75 to 1.50 at the five crossings | dead_state | this commit | met |
 | startup | at most 50 us | 18.4 us | ss_cold | 4.28 to 18.4 | startup | this commit | met |
-| ugf | -4 to +4 % | +13.3 % | ss_hot | -3.2 to +13.3 | ugf | landed | open |
-| ugf_mismatch | -4 to +4 % | -34.7 % | ff_cold sample 8 | -34.7 to +4.2 (16 samples) | ugf | landed | open |
+| ugf | -4 to +4 % | +3.86 % | tt | -2.80 to +3.86 (dac toggling) | ugf | this commit | met |
+| ugf_mismatch | -4 to +4 % | +7.66 % | tt sample 4 | -1.72 to +7.66 (16 samples, 10 outside) | ugf | this commit | open |
 | gm_linearity | at most 0.5 % | 4.79 % | ff_cold | 2.64 to 4.79 | gm_lin (range sweep) | this commit | open |
 | gm_linearity_mismatch | at most 0.5 % | 8.1 % | ff_cold sample 8 | 2.1 to 8.1 (32 samples, tuned dVC alone) | gm_lin | landed | open |
 | noise | at most 70 uVrms | 138 uVrms | ff_cold, 85 C | 95 to 138; 112.9 at tt in this commit's run | noise | landed | open |
@@ -130,9 +130,9 @@ The sign-off corners pair slow process with low supply and fast process with hig
 and cold. `make crossings` runs each block's shortest bench at the crossings that the
 specification's ranges also allow (`benches/crossings.toml`), outside CI. Every figure
 below is from one such run (signoff sim, one corner a run, schematic) of this commit's
-cells; tune_loop ran in a second run, and dead_state in a third after int2's base sinks
+cells; tune_loop ran in a second run, dead_state in a third after int2's base sinks
 changed (the only cell change since, and dead_state is the only one of these benches that
-holds int2).
+holds int2), and ugf in a fourth with the bench's dac toggling.
 
 | row | ss_cold_1v9 | ff_hot_1v7 | ss_cold_rc_low | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|
@@ -145,7 +145,7 @@ holds int2).
 | drain_loop_pm, deg | 88.2 | 86.3 | 87.7 | 87.5 | 89.0 |
 | tune_loop_pm, deg | 72.2 | 77.9 | 66.8 | 78.3 | 71.3 |
 | dac_settle_tau, ns | 0.30 | 0.17 | 0.27 | 0.24 | 0.16 |
-| ugf, % | -0.03 | -0.11 | -3.08 | +0.73 | **-5.68** |
+| ugf, % (dac toggling) | +0.74 | **+4.49** | +3.62 | **+4.77** | -2.49 |
 | gm_linearity, % | **4.06** | **5.14** | **5.74** | **3.02** | **5.87** |
 | dead_state_recovery, us | 1.50 | 0.75 | 1.03 | 0.84 | 1.47 |
 
@@ -154,7 +154,9 @@ pm_ota at ss_hot_rc_low (56.9 degrees). Two findings stay open in `signoff/pendi
 
 - gm_linearity, open at every sign-off corner (2.64 to 4.79 %), is worse at three
   crossings, up to 5.87 % at ff_cold_rc_high.
-- ugf reads -5.68 % at ff_cold_rc_high, where the sign-off corners stay within -3.2 to +13.3 %.
+- ugf, with the bench's dac toggling, reads +4.49 % at ff_hot_1v7 and +4.77 % at
+  ss_hot_rc_low, where the sign-off corners stay within -2.80 to +3.86 %. With the earlier
+  bench's resting dac it read -5.68 % at ff_cold_rc_high and met the other four.
 
 A third was mended: with the first cut's int2 sinks, dead_state gave no value at
 ff_hot_1v7 and ss_hot_rc_low, because int2's summing-node common mode rested 68 and 75 mV

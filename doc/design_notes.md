@@ -368,6 +368,36 @@ would also have saved little: a gm_lin run at the ss_cold_1v9 crossing took 68 s
 of which its 4.5 us transient took 25 s and its three DC sweeps of 53 points the rest. The
 benches keep the tuning transient.
 
+**The +13.3 % at ss_hot came from the dac state the ugf bench rested in.** The bench
+held the dac lines on the references in one state, with bench sources returning the
+nominal dac current. At ss_hot the first integrator then read +13.3 %; with the lines and
+the bench sources the other way round it read -2.2 %, and with the lines idle at vcm and
+no bench sources +3.3 %, all at the same tuned dVC of 0.3125 V (ugf, schematic). gm_lin
+at ss_hot agrees with the idle case: the cell's g0 is 107.8 uS at the tuned 0.3137 V
+against 2 fs Cs = 104.4 uS (Cs 1.631 pF, cap high), +3.3 %, so the tuning loop itself
+is within a few percent there. The spread comes from the fold: the cascodes carry about
+100 uA a side by design, and a resting dac cell at full scale shifts the two sides by
+about 56 uA each in opposite directions (a w=16 quad with its gates on the references
+puts 101.7 and 157.7 uA on its drains at ss_hot, DC, schematic), so the two cascodes'
+1/gm differ and the cell's incremental gm depends
+on the dac state and on the input's sign. With the dac quads on the references and the
+summing nodes held (gm_lin's cell, schematic) g reads 93.6, 99.6, 102.9, 104.8 and
+106.1 uS at -0.2, -0.1, 0, +0.1 and +0.2 V at ss_hot, and at tt the error over +-0.5 V
+is 18 to 59 % across the tuning range against 4.2 % with the dac idle. gm_lin idles the
+dac, so its row does not see this; the modulator always has the dac at one state or the
+other, so the cell's linearity in operation is worse than the row reports (gm_linearity
+stays open). More cascode current is the fix; 40 uA a side more in int1 costs about
+0.14 mW of the 0.28 mW left under the power row, and the cm loop and the top sources
+(noise) must follow it.
+
+**The ugf bench now toggles the dac.** As the modulator does, a 1010 pattern through the
+retiming flop and the dac switches on the shared, decoupled references; each window holds
+whole patterns, so the dac ripple and both dac states average out, and the references
+carry the dac's charge as they do in operation. On the first cut's cells it reads +3.86 %
+at tt, -2.80 % at ss_cold, +3.26 % at ss_hot and +3.37 % at ff_cold (ugf, schematic),
+about 2 points higher than the resting bench at tt, which is the references' share. A run
+costs about 61 s of CPU against 47 s for the resting bench.
+
 ## Common-mode loops
 
 **Summing-node sinks sized against the wrong current.** With the dac lines idle the int1
@@ -705,9 +735,11 @@ reads 4.28 us at tt, 18.4 at ss_cold, 9.06 at ss_hot and 9.72 at ff_cold (int2's
 summing-node common mode is the slowest quantity at all but tt); the ones fractions and
 the power at tt (5.12 mW) hold.
 
-**ugf at ff_cold_rc_high.** The first integrator reads -5.68 % at ff, 1.9 V, -20 C with
-res and cap high, against -3.2 % at ff_cold (make crossings, schematic). It is listed
-with the ugf row's other misses; not traced.
+**ugf at the hot crossings.** With the ugf bench's dac resting in one state the first
+integrator read -5.68 % at ff_cold_rc_high and met the other crossings; with the dac
+toggling it reads +0.74 % at ss_cold_1v9, +4.49 % at ff_hot_1v7, +3.62 % at
+ss_cold_rc_low, +4.77 % at ss_hot_rc_low and -2.49 % at ff_cold_rc_high (make crossings
+bench set, schematic). The two hot crossings stay listed; not traced further.
 
 ## Simulation cost
 
