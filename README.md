@@ -25,42 +25,43 @@ OPEN, with every unmet or unbuilt item listed in `signoff/pending`.
 ## Results
 
 Every figure below is from the schematic (transistors, kit models, estimated wire loads);
-nothing is drawn or extracted yet. "Run" names the bench of `signoff/waitune.toml`.
-"Landed" figures are from the whole sign-off of the first cut (SIGNOFF OPEN), whose cells
-those benches see unchanged. "This commit" figures are from `signoff sim` runs of this
-commit's cells, at the corners given; no whole sign-off of this commit ran before it was
-submitted (see Running).
+nothing is drawn or extracted yet. All come from the whole sign-off of commit 8ece3a9
+(`.ci/run` on a clean clone, SIGNOFF OPEN), whose cells and benches this commit keeps;
+"run" names the bench of `signoff/waitune.toml`. The dead_state figures at the crossings
+are from `make crossings` runs (see Crossings).
 
-| row | limit | worst figure | at | range over corners or samples | run | from | status |
-|---|---|---|---|---|---|---|---|
-| sine_gain | -0.5 to +0.5 dB | -0.013 dB | tt | | sine | this commit (`make`) | met |
-| ones_fraction | 0.61 to 0.64 | 0.621 | ss_cold | 0.621 to 0.629 | ones | this commit | met |
-| ones_fraction_neg | 0.36 to 0.39 | 0.371 | tt | 0.371 to 0.375 | ones | this commit | met |
-| power | at most 5.4 mW | 5.12 mW | tt | vdd 4.97, vrefp 0.15, vcm 0.00 mW; vrefn absorbs 0.10 | ones | this commit (`make`) | met |
-| pm_ota | at least 55 deg | 60.1 deg | ff_cold | 60.1 to 67.6 | ota_loop | this commit | met |
-| pm_cm | at least 55 deg | 68.3 deg | ss_hot | 68.3 to 73.6 | cm_loop | landed | met |
-| pm_cmfb | at least 55 deg | 76.5 deg | ff_cold | 76.5 to 83.6 | cmfb_loop | this commit | met |
-| pm_vc_buffer | at least 55 deg | 64.4 deg | ff_cold | 64.4 to 73.9 | vc_buffer | landed | met |
-| drain_loop_pm (project row) | at least 55 deg | 87.2 deg | ss_hot | 87.2 to 87.7 | drain_loop | landed | met |
-| tune_loop_pm (project row) | at least 55 deg | 61.7 deg | ff_cold | 61.7 to 77.9 | tune_loop | this commit | met |
-| dac_settle_tau (project row) | at most 0.5 ns | 0.275 ns | ss_cold | 0.163 to 0.275 | dac_settle | this commit | met |
-| dead_state_recovery (project row) | at most 3 us | 1.31 us | ff_cold | 1.19 at ss_cold; 0.75 to 1.50 at the five crossings | dead_state | this commit | met |
-| startup | at most 50 us | 18.4 us | ss_cold | 4.28 to 18.4 | startup | this commit | met |
-| ugf | -4 to +4 % | +3.86 % | tt | -2.80 to +3.86 (dac toggling) | ugf | this commit | met |
-| ugf_mismatch | -4 to +4 % | +7.66 % | tt sample 4 | -1.72 to +7.66 (16 samples, 10 outside) | ugf | this commit | open |
-| gm_linearity | at most 0.5 % | 4.79 % | ff_cold | 2.64 to 4.79 | gm_lin (range sweep) | this commit | open |
-| gm_linearity_mismatch | at most 0.5 % | 8.1 % | ff_cold sample 8 | 2.1 to 8.1 (32 samples, tuned dVC alone) | gm_lin | landed | open |
-| noise | at most 70 uVrms | 138 uVrms | ff_cold, 85 C | 95 to 138; 112.9 at tt in this commit's run | noise | landed | open |
-| sndr, model_agreement | | | | | | | not built (model) |
-| logic_bench, logic_reset, flow_* | | | | | | | not built (logic) |
+| row | limit | worst figure | at | range over corners or samples | run | status |
+|---|---|---|---|---|---|---|
+| sine_gain | -0.5 to +0.5 dB | -0.014 dB | tt | | sine | met |
+| ones_fraction | 0.61 to 0.64 | 0.621 | ss_cold | 0.621 to 0.625 | ones | met |
+| ones_fraction_neg | 0.36 to 0.39 | 0.371 | tt | 0.371 to 0.375 | ones | met |
+| power | at most 5.4 mW | 5.12 mW | tt | vdd 4.97, vrefp 0.15, vcm 0.00 mW; vrefn absorbs 0.10 | ones | met |
+| pm_ota | at least 55 deg | 60.1 deg | ff_cold | 60.1 to 67.6 | ota_loop | met |
+| pm_cm | at least 55 deg | 68.3 deg | ss_hot | 68.3 to 73.6 | cm_loop | met |
+| pm_cmfb | at least 55 deg | 76.5 deg | ff_cold | 76.5 to 83.6 | cmfb_loop | met |
+| pm_vc_buffer | at least 55 deg | 64.4 deg | ff_cold | 64.4 to 73.9 | vc_buffer | met |
+| drain_loop_pm (project row) | at least 55 deg | 87.2 deg | ss_hot | 87.2 to 87.7 | drain_loop | met |
+| tune_loop_pm (project row) | at least 55 deg | 61.7 deg | ff_cold | 61.7 to 77.9 | tune_loop | met |
+| dac_settle_tau (project row) | at most 0.5 ns | 0.275 ns | ss_cold | 0.163 to 0.275 | dac_settle | met |
+| dead_state_recovery (project row) | at most 3 us | 1.31 us | ff_cold | 1.19 at ss_cold; 0.75 to 1.50 at the five crossings | dead_state | met |
+| startup | at most 50 us | 18.4 us | ss_cold | 4.28 to 18.4 | startup | met |
+| ugf | -4 to +4 % | +3.86 % | tt | -2.80 to +3.86, dac toggling | ugf | met |
+| ugf_mismatch | -4 to +4 % | +7.66 % | tt sample 4 | -1.72 to +7.66 (16 samples, 10 outside) | ugf | open |
+| gm_linearity | at most 0.5 % | 4.79 % | ff_cold | 2.64 to 4.79, dac idle | gm_lin | open |
+| gm_linearity_mismatch | at most 0.5 % | 8.82 % | ss_cold sample 8 | 2.32 to 8.82 (32 samples) | gm_lin | open |
+| noise | at most 70 uVrms | 138 uVrms | ff_cold, 85 C | 95.4 to 138; 112.9 at tt | noise | open |
+| sndr, model_agreement | | | | | | not built (model) |
+| logic_bench, logic_reset, flow_* | | | | | | not built (logic) |
 
-The best figures of the attempts that were taken back (design notes, integration) were
-gm_linearity 0.69 to 1.14 %, noise 52 to 76 uVrms, and ugf -0.2 to -0.7 % at tt, ss_hot and
-ff_cold. They were taken back with the merged circuit, which broke the power row and the
-sign-off's run time.
+The planted fault (the OTA's nulling resistor at a tenth) is caught by pm_ota at every
+corner: 44.1 to 51.7 degrees in the same run. gm_lin judges the input cell with the dac
+lines idle; with the dac cell resting on the references the cell is far less linear
+(design notes, tuning loop). The best figures of the attempts that were taken back
+(design notes, integration) were gm_linearity 0.69 to 1.14 % and noise 52 to 76 uVrms;
+they broke the power row, the tuning accuracy or the sign-off's run time.
 
-doc/sine_tt.png, made by `make plot` (scripts/plot_sine.py) from the sine run of the last
-sign-off, shows the states and a moving average of the bit stream against the input.
+doc/sine_tt.png, made by `make plot` (scripts/plot_sine.py) from the sine run of that
+sign-off, shows the states and a 64-sample average of the bit stream against the input.
 
 ## Loop
 
@@ -175,29 +176,32 @@ and `signoff`; the make targets install numpy, matplotlib and pytest with pip fi
 | `make crossings` | each block's shortest bench at the crossings of `benches/crossings.toml` |
 | `make vth`, `make plot` | the headroom thresholds; doc/sine_tt.png from the last sign-off |
 
-`make` ran to completion on a clean clone of these cells in 12.5 min (24.1 CPU-minutes).
-The whole sign-off of this commit did not run in this session. A run of the merged circuit
-described in the design notes was stopped after 20 minutes, because its tuning transients
-had become six to ten times slower, and the circuit was taken back to the first cut's cells.
-The last whole sign-off that landed took 67 min on eight cores. The CPU time of this
-commit's sign-off, from single runs timed in this session with other runs on the machine
-(gm_lin, ones, startup, sine, dead_state) and from the landed sign-off's run times (ugf,
-noise, cm_loop, drain_loop), comes to about 240 CPU-minutes, over the 150 that a 2-core machine allows inside CI's limit:
+`.ci/run` (so `make test`) ran on a clean clone of commit 8ece3a9 with an empty HOME,
+on a quiet machine with eight cores: 15.8 min of wall time and 112.8 CPU-minutes (user
+6738 s, system 31 s, /usr/bin/time), exit 0, SIGNOFF OPEN. That is within the sign-off's
+budget of 150 CPU-minutes; on a 2-core machine the same work takes about an hour. The
+commits after it change only documents and `signoff/pending`'s wording.
 
-| bench | runs | minutes a run | CPU-minutes |
+Single runs at tt, timed eight at a time on the same machine with nothing else running
+(signoff sim, one bench a run), and the sign-off's run count:
+
+| bench | runs | CPU-minutes a run | CPU-minutes |
 |---|---|---|---|
-| gm_lin | 36 | 1.6 to 2.3 | about 70 |
-| ugf | 20 | 2.2 to 3.4 | about 55 |
-| ones | 4 | 12.4 | about 50 |
-| startup | 4 | 11 | about 44 |
-| sine | 1 | 12 | 12 |
-| noise, cm_loop, drain_loop | 4 each | under 2.5 | about 25 |
-| dead_state | 2 | 3.3 | 7 |
-| ota_loop, cmfb_loop, vc_buffer, dac_settle, fault | 4 each | under 0.3 | under 5 |
+| gm_lin | 36 | 1.1 | about 39 |
+| ugf | 20 | 1.0 to 1.25 | about 25 (the whole bench took 25.0) |
+| ones | 4 | 4.3 | about 17 |
+| startup | 4 | 4.2 | about 17 |
+| sine | 1 | 4.1 | 4.1 |
+| tune_loop | 4 | 1.0 | about 4 |
+| noise, cm_loop, drain_loop | 4 each | 0.5 | about 6 |
+| dead_state | 2 | 1.2 | 2.4 |
+| dac_settle | 4 | 0.35 | 1.4 |
+| ota_loop, cmfb_loop, vc_buffer, fault | 4 each | under 0.03 | under 1 |
 
-The start-up bench now runs once (20 us) instead of twice (28 us), and the whole-modulator
-decks use KLU. The tuning transients of gm_lin and ugf are the largest share, and a
-faster tuning loop is the lever left (design notes, integration).
+The earlier estimate of about 240 CPU-minutes came from runs timed on a machine shared
+with up to 30 other simulations (design notes, simulation cost). `make` (ones and sine at
+tt) ran to completion on a clean clone of the first cut's cells in 12.5 min (24.1
+CPU-minutes) before int2's sink change; it was not rerun.
 
 ## Open items
 
