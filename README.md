@@ -200,8 +200,8 @@ Single runs at tt, timed eight at a time on the same machine with nothing else r
 
 The earlier estimate of about 240 CPU-minutes came from runs timed on a machine shared
 with up to 30 other simulations (design notes, simulation cost). `make` (ones and sine at
-tt) ran to completion on a clean clone of the first cut's cells in 12.5 min (24.1
-CPU-minutes) before int2's sink change; it was not rerun.
+tt) ran to completion on a clean clone of commit 795bf3f with an empty HOME in 4.2 min
+(8.1 CPU-minutes), leaving the rows not built yet open and exiting 0.
 
 ## Open items
 
