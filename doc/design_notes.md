@@ -398,6 +398,33 @@ at tt, -2.80 % at ss_cold, +3.26 % at ss_hot and +3.37 % at ff_cold (ugf, schema
 about 2 points higher than the resting bench at tt, which is the references' share. A run
 costs about 61 s of CPU against 47 s for the resting bench.
 
+**ugf's spread over mismatch is the tuning amplifier's offset (attempt 1 at
+ugf_mismatch).** In the fixed-seed run with the dac toggling, each sample's ugf error
+follows its tuned dVC: at tt, sample 6 tunes to 200.6 mV and reads -1.26 %, sample 4 to
+218.2 mV and reads +7.66 %, an 8.4 % spread in dVC against 8.9 % in ugf (ugf, schematic).
+So the tuning path, not int1, sets the spread. The chopper swaps the replica's ends ahead
+of sp and sn, but the tuning amplifier sits after them, and its offset is not chopped: an
+offset of 1 mV at sp - sn shifts the capacitor's current by fs Cs x 1 mV = 46 nA against
+about 23 uA a side, 0.2 % of G1. Its mirrors were w=1 l=2 (pfet) and w=4 l=1 (nfet).
+Sizes tried, ugf over the fixed-seed run at tt and ff_cold and tune_loop_pm at ff_cold
+(schematic):
+
+| mirrors | ugf_mismatch | samples outside 4 % | tune_loop_pm, ff_cold |
+|---|---|---|---|
+| first cut (pfet w=1 l=2, nfet w=4 l=1) | -1.72 to +7.66 % | 10 of 16 | 61.7 deg |
+| 16x area (pfet w=4 l=8, nfet w=16 l=4) | +2.08 to +4.59 % at tt | (ff_cold samples not run) | 47.4 deg |
+| pfet 16x, nfet 4x (w=8 l=2) | | | 50.3 deg |
+| pfet w=3 l=6, nfet w=8 l=2 | | | 55.4 deg |
+| 4x area (pfet w=2 l=4, nfet w=8 l=2) | +0.57 to +5.70 % | 3 of 16 | 58.9 deg |
+
+The larger gates lower the mirror poles, so the margin sets the size. The 4x mirrors are
+kept: ugf reads +2.92 % at tt, -3.04 % at ss_cold, +2.96 % at ss_hot and +2.85 % at
+ff_cold. What is left of the spread rides on a nominal near +3 % at tt and ff_cold, while
+ss_cold sits at -3 %, so no change of Cs centres both. A larger output capacitor on
+vc2ref, which would allow larger mirrors at the same margin, slows every tuning
+transient; an offset-free tuning amplifier (chopped, or auto-zeroed in the capacitor's
+idle phase) is the step left.
+
 ## Common-mode loops
 
 **Summing-node sinks sized against the wrong current.** With the dac lines idle the int1
