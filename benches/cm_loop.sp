@@ -34,8 +34,8 @@ xd1 da db vrefn vrefp vc1 vc2 0 wt_quad w=16 l=8
 xd2 da db vrefn vrefp vc1 vc2 0 wt_quad w=16 l=8
 idacp s1n 0 47u
 idacn 0 s1p 47u
-xf da db s1n s1p vtop vgc vdd 0 wt_fold wt=537 wc=91
-xcm kp kn s1p s1n vsum vbn ib4 vdd 0 wt_cmloop s=3.3
+xf da db s1n s1p vtop vgc vdd 0 wt_fold wt=571 wc=127
+xcm kp kn s1p s1n vsum vbn ib4 vdd 0 wt_cmloop s=5.0
 xota s1p s1n x1p x1n vcm ib0 vdd 0 wt_ota
 xc1p x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=8
 xc1n x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=8

@@ -43,7 +43,7 @@ esum vss1 0 vsum 0 1
 xi1a d1a d1b vcm vcm vc1 vc2 0 wt_quad w=16 l=8
 xi1b d1a d1b vrefn vrefp vc1 vc2 0 wt_quad w=16 l=8
 xi1c d1a d1b vrefn vrefp vc1 vc2 0 wt_quad w=16 l=8
-xf1 d1a d1b vss1 vss1 vtop vgc vdd 0 wt_fold wt=537 wc=91
+xf1 d1a d1b vss1 vss1 vtop vgc vdd 0 wt_fold wt=571 wc=127
 xi2a d2a d2b vcm vcm vc1 vc2 0 wt_quad w=2 l=8
 xi2b d2a d2b vcm vcm vc1 vc2 0 wt_quad w=2 l=8
 xi2c d2a d2b vrefn vrefp vc1 vc2 0 wt_quad w=2 l=8

@@ -35,7 +35,7 @@ rin inns inn 100
 xin da db inp inn vc1 vc2 0 wt_quad w=16 l=8
 xd1 da db vcm vcm vc1 vc2 0 wt_quad w=16 l=8
 xd2 da db vcm vcm vc1 vc2 0 wt_quad w=16 l=8
-xf da db s1n s1p vtop vgc vdd 0 wt_fold wt=537 wc=91
+xf da db s1n s1p vtop vgc vdd 0 wt_fold wt=571 wc=127
 vsp s1p sump 0
 vsn s1n sumn 0
 bsump sump 0 v = v(vsum)

@@ -6,9 +6,10 @@ xd1 da db dacn dacp vc1 vc2 vss wt_quad w=16 l=8
 xd2 da db dacn dacp vc1 vc2 vss wt_quad w=16 l=8
 
 * RETURN PATH, crossed so that x1 rises with the input
-* top sources sized from the replica: 534 uA of quad current a side plus 100 uA through the cascodes
-xf da db s1n s1p vtop vgc vdd vss wt_fold wt=537 wc=91
-xcm s1p s1n s1p s1n vsum vbn ibc vdd vss wt_cmloop s=3.3
+* top sources sized from the replica: 534 uA of quad current a side plus 140 uA through the
+* cascodes, against the 56 uA a side that the resting dac cell moves between them
+xf da db s1n s1p vtop vgc vdd vss wt_fold wt=571 wc=127
+xcm s1p s1n s1p s1n vsum vbn ibc vdd vss wt_cmloop s=5.0
 
 * INTEGRATOR
 xota s1p s1n x1p x1n vocm ibo vdd vss wt_ota

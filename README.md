@@ -72,7 +72,7 @@ sign-off, shows the states and a 64-sample average of the bit stream against the
 | excess loop delay | Ts/2, fixed by the retiming flop on the falling clock edge |
 | k0 (comparator second pair) | 0.16 V against a 0.5 V dac line swing (r = 0.32) |
 | full scale | 1 V peak differential (dac cell: two quads on +-0.25 V gate lines) |
-| Cs, tuning | 1.47 pF a side; G1 = 2 fs Cs |
+| Cs, tuning | 1.39 pF a side, 5.4 % under G1/(2 fs): int1's fold keeps more of its signal than the replica's |
 
 ## Ports of `waitune`
 
@@ -133,7 +133,10 @@ specification's ranges also allow (`benches/crossings.toml`), outside CI. Every 
 below is from one such run (signoff sim, one corner a run, schematic) of this commit's
 cells; tune_loop ran in a second run, dead_state in a third after int2's base sinks
 changed (the only cell change since, and dead_state is the only one of these benches that
-holds int2), and ugf in a fourth with the bench's dac toggling.
+holds int2), and ugf in a fourth after the change of int1's cascode current and Cs.
+The other rows of the table ran before those two changes: tune_loop_pm, dac_settle,
+cm_loop, drain_loop and gm_lin see int1's or the tuning cell's new values and were not
+rerun at the crossings.
 
 | row | ss_cold_1v9 | ff_hot_1v7 | ss_cold_rc_low | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|
@@ -146,23 +149,23 @@ holds int2), and ugf in a fourth with the bench's dac toggling.
 | drain_loop_pm, deg | 88.2 | 86.3 | 87.7 | 87.5 | 89.0 |
 | tune_loop_pm, deg | 72.2 | 77.9 | 66.8 | 78.3 | 71.3 |
 | dac_settle_tau, ns | 0.30 | 0.17 | 0.27 | 0.24 | 0.16 |
-| ugf, % (dac toggling) | +0.74 | **+4.49** | +3.62 | **+4.77** | -2.49 |
+| ugf, % (dac toggling) | +1.73 | +0.41 | +0.94 | +0.44 | +0.47 |
 | gm_linearity, % | **4.06** | **5.14** | **5.74** | **3.02** | **5.87** |
 | dead_state_recovery, us | 1.50 | 0.75 | 1.03 | 0.84 | 1.47 |
 
 Bold figures miss their limits. Every margin row holds at every crossing, the least being
-pm_ota at ss_hot_rc_low (56.9 degrees). Two findings stay open in `signoff/pending`:
+pm_ota at ss_hot_rc_low (56.9 degrees). One finding stays open in `signoff/pending`:
 
 - gm_linearity, open at every sign-off corner (2.64 to 4.79 %), is worse at three
   crossings, up to 5.87 % at ff_cold_rc_high.
-- ugf, with the bench's dac toggling, reads +4.49 % at ff_hot_1v7 and +4.77 % at
-  ss_hot_rc_low, where the sign-off corners stay within -2.80 to +3.86 %. With the earlier
-  bench's resting dac it read -5.68 % at ff_cold_rc_high and met the other four.
 
-A third was mended: with the first cut's int2 sinks, dead_state gave no value at
-ff_hot_1v7 and ss_hot_rc_low, because int2's summing-node common mode rested 68 and 75 mV
-below vsum, outside the row's 50 mV window. int2's base sinks now run at one fifth of
-their first-cut current (design notes, crossings).
+Two were mended. ugf read -5.68 % at ff_cold_rc_high with the earlier bench's resting
+dac, and +4.49 and +4.77 % at ff_hot_1v7 and ss_hot_rc_low with the dac toggling, before
+int1's cascode current and Cs changed (design notes, tuning loop). With the first cut's
+int2 sinks, dead_state gave no value at ff_hot_1v7 and ss_hot_rc_low, because int2's
+summing-node common mode rested 68 and 75 mV below vsum, outside the row's 50 mV window;
+int2's base sinks now run at one fifth of their first-cut current (design notes,
+crossings).
 
 ## Running
 

@@ -425,6 +425,37 @@ vc2ref, which would allow larger mirrors at the same margin, slows every tuning
 transient; an offset-free tuning amplifier (chopped, or auto-zeroed in the capacitor's
 idle phase) is the step left.
 
+**A single-mirror tuning amplifier (attempt 2 at ugf_mismatch).** A pmos pair (w=1 l=20)
+into one nmos mirror (w=16 l=4) has fewer devices that add offset and one pole near the
+crossover. Its margin rose to 72.6 degrees at ff_cold, but the pmos pair's lower gm slowed
+the loop (natural frequency 140 kHz at ss_cold, 257 kHz at tt), so the benches' 4 us of
+tuning no longer settled at ss_hot (ugf -7.2 % with the loop still moving 6.5 mV across
+the window) and the tt samples still read -0.51 to +6.09 % (ugf, schematic). Dropped.
+
+**More cascode current in int1, with Cs centred (attempt 3 at ugf_mismatch).** With the
+tuning amplifier's offset down, the spread that remains comes from int1 itself: at tt,
+samples with the same tuned dVC read up to 4.5 points apart. The fold's cascodes carried
+100 uA a side against the 56 uA a side that the resting dac cell moves between them. With
+40 uA more a side (top sources wt 537 to 571, cascodes wc 91 to 127 at the same density,
+the cm loop's sinks s 3.3 to 5.0), every corner moved up and together: ugf +6.16 % at tt,
++4.33 % at ss_cold, +5.13 % at ss_hot and +6.52 % at ff_cold, samples +3.46 to +8.50 %
+(ugf, schematic). The ss_cold corner, which had read -3.0 %, gained most: its cascodes
+had lost the largest share of the signal. With the corners within 2.2 points of each
+other, Cs was made 5.4 % smaller (w=l=26.07 um), and the loop now tunes int1 to its
+design value:
+
+| row | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| ugf | +0.75 % | +1.09 % | +0.09 % | +1.08 % |
+| ugf_mismatch, samples | -1.83 to +2.60 % | | | -1.83 to +2.98 % |
+| tune_loop_pm | 70.7 deg | 71.4 | 77.0 | 57.6 |
+
+The ugf bench at the five crossings reads +0.41 to +1.73 %. The cost is 0.19 mW (5.31 mW
+at tt in the ones bench) and noise: 115.9 uVrms at tt and 144.0 at ff_cold, 85 C, against
+113.3 and 138.7, from the wider top sources and the larger sinks (noise, schematic). Start-up
+reads 13.9 us at ss_cold and 6.6 us at ss_hot, dead_state 1.97 us at ff_cold, sine_gain
++0.13 dB (signoff sim, schematic). Kept.
+
 ## Common-mode loops
 
 **Summing-node sinks sized against the wrong current.** With the dac lines idle the int1
