@@ -25,40 +25,42 @@ OPEN, with every unmet or unbuilt item listed in `signoff/pending`.
 ## Results
 
 Every figure below is from the schematic (transistors, kit models, estimated wire loads);
-nothing is drawn or extracted yet. All come from the whole sign-off of commit 8ece3a9
+nothing is drawn or extracted yet. All come from the whole sign-off of commit 8481168
 (`.ci/run` on a clean clone, SIGNOFF OPEN), whose cells and benches this commit keeps;
-"run" names the bench of `signoff/waitune.toml`. The dead_state figures at the crossings
-are from `make crossings` runs (see Crossings).
+"run" names the bench of `signoff/waitune.toml`. The crossing figures are from
+`make crossings` runs of the same cells (see Crossings).
 
 | row | limit | worst figure | at | range over corners or samples | run | status |
 |---|---|---|---|---|---|---|
-| sine_gain | -0.5 to +0.5 dB | -0.014 dB | tt | | sine | met |
-| ones_fraction | 0.61 to 0.64 | 0.621 | ss_cold | 0.621 to 0.625 | ones | met |
+| sine_gain | -0.5 to +0.5 dB | +0.13 dB | tt | | sine | met |
+| ones_fraction | 0.61 to 0.64 | 0.629 | tt | 0.625 to 0.629 | ones | met |
 | ones_fraction_neg | 0.36 to 0.39 | 0.371 | tt | 0.371 to 0.375 | ones | met |
-| power | at most 5.4 mW | 5.12 mW | tt | vdd 4.97, vrefp 0.15, vcm 0.00 mW; vrefn absorbs 0.10 | ones | met |
+| power | at most 5.4 mW | 5.34 mW | tt | vdd 5.19, vrefp 0.15, vcm 0.00 mW; vrefn absorbs 0.10 | ones | met |
 | pm_ota | at least 55 deg | 60.1 deg | ff_cold | 60.1 to 67.6 | ota_loop | met |
-| pm_cm | at least 55 deg | 68.3 deg | ss_hot | 68.3 to 73.6 | cm_loop | met |
+| pm_cm | at least 55 deg | 64.8 deg | ss_hot | 64.8 to 73.6 | cm_loop | met |
 | pm_cmfb | at least 55 deg | 76.5 deg | ff_cold | 76.5 to 83.6 | cmfb_loop | met |
 | pm_vc_buffer | at least 55 deg | 64.4 deg | ff_cold | 64.4 to 73.9 | vc_buffer | met |
-| drain_loop_pm (project row) | at least 55 deg | 87.2 deg | ss_hot | 87.2 to 87.7 | drain_loop | met |
-| tune_loop_pm (project row) | at least 55 deg | 61.7 deg | ff_cold | 61.7 to 77.9 | tune_loop | met |
+| drain_loop_pm (project row) | at least 55 deg | 87.3 deg | ss_hot | 87.3 to 87.8 | drain_loop | met |
+| tune_loop_pm (project row) | at least 55 deg | 57.6 deg | ff_cold | 57.6 to 77.0 | tune_loop | met |
 | dac_settle_tau (project row) | at most 0.5 ns | 0.275 ns | ss_cold | 0.163 to 0.275 | dac_settle | met |
-| dead_state_recovery (project row) | at most 3 us | 1.31 us | ff_cold | 1.19 at ss_cold; 0.75 to 1.50 at the five crossings | dead_state | met |
-| startup | at most 50 us | 18.4 us | ss_cold | 4.28 to 18.4 | startup | met |
-| ugf | -4 to +4 % | +3.86 % | tt | -2.80 to +3.86, dac toggling | ugf | met |
-| ugf_mismatch | -4 to +4 % | +7.66 % | tt sample 4 | -1.72 to +7.66 (16 samples, 10 outside) | ugf | open |
-| gm_linearity | at most 0.5 % | 4.79 % | ff_cold | 2.64 to 4.79, dac idle | gm_lin | open |
-| gm_linearity_mismatch | at most 0.5 % | 8.82 % | ss_cold sample 8 | 2.32 to 8.82 (32 samples) | gm_lin | open |
-| noise | at most 70 uVrms | 138 uVrms | ff_cold, 85 C | 95.4 to 138; 112.9 at tt | noise | open |
+| dead_state_recovery (project row) | at most 3 us | 1.97 us | ff_cold | 1.19 at ss_cold | dead_state | met |
+| startup | at most 50 us | 13.9 us | ss_cold | 4.03 to 13.9 | startup | met |
+| ugf | -4 to +4 % | +1.09 % | ss_cold | +0.09 to +1.09, dac toggling | ugf | met |
+| ugf_mismatch | -4 to +4 % | +2.98 % | ff_cold sample 4 | -1.83 to +2.98 (16 samples) | ugf | met |
+| gm_linearity | at most 0.5 % | 4.65 % | ff_cold | 1.98 to 4.65, dac idle | gm_lin | open |
+| gm_linearity_mismatch | at most 0.5 % | 6.24 % | ff_cold sample 8 | 1.79 to 6.24 (32 samples) | gm_lin | open |
+| noise | at most 70 uVrms | 153 uVrms | ff_cold, 85 C | 101 to 153; 123 at tt | noise | open |
 | sndr, model_agreement | | | | | | not built (model) |
 | logic_bench, logic_reset, flow_* | | | | | | not built (logic) |
 
 The planted fault (the OTA's nulling resistor at a tenth) is caught by pm_ota at every
 corner: 44.1 to 51.7 degrees in the same run. gm_lin judges the input cell with the dac
 lines idle; with the dac cell resting on the references the cell is far less linear
-(design notes, tuning loop). The best figures of the attempts that were taken back
-(design notes, integration) were gm_linearity 0.69 to 1.14 % and noise 52 to 76 uVrms;
-they broke the power row, the tuning accuracy or the sign-off's run time.
+(design notes, tuning loop). int1's larger cascode current and the lower Cs that closed
+the ugf rows cost noise: 138.7 uVrms at ff_cold in the sign-off before them (fa12a8d)
+against 153.4 now. The best figures of the attempts that were taken back (design notes,
+integration) were gm_linearity 0.69 to 1.14 % and noise 52 to 76 uVrms; they broke the
+power row, the tuning accuracy or the sign-off's run time.
 
 doc/sine_tt.png, made by `make plot` (scripts/plot_sine.py) from the sine run of that
 sign-off, shows the states and a 64-sample average of the bit stream against the input.
@@ -130,42 +132,41 @@ path is an lvt device.
 The sign-off corners pair slow process with low supply and fast process with high supply
 and cold. `make crossings` runs each block's shortest bench at the crossings that the
 specification's ranges also allow (`benches/crossings.toml`), outside CI. Every figure
-below is from one such run (signoff sim, one corner a run, schematic) of this commit's
-cells; tune_loop ran in a second run, dead_state in a third after int2's base sinks
-changed (the only cell change since, and dead_state is the only one of these benches that
-holds int2), and ugf in a fourth after the change of int1's cascode current and Cs.
-The other rows of the table ran before those two changes: tune_loop_pm, dac_settle,
-cm_loop, drain_loop and gm_lin see int1's or the tuning cell's new values and were not
-rerun at the crossings.
+below is from one such run of the cells of 8481168 (signoff sim, one corner a run,
+schematic).
 
 | row | ss_cold_1v9 | ff_hot_1v7 | ss_cold_rc_low | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|
 | process, vdd, temp | ss, 1.9 V, -20 C | ff, 1.7 V, 85 C | ss, 1.7 V, -20 C | ss, 1.7 V, 85 C | ff, 1.9 V, -20 C |
 | res and cap | high | low | low | low | high |
 | pm_ota, deg | 65.7 | 58.5 | 58.6 | 56.9 | 63.8 |
-| pm_cm, deg | 75.0 | 69.0 | 64.7 | 66.0 | 77.7 |
+| pm_cm, deg | 74.9 | 57.5 | 61.0 | **53.6** | 76.7 |
 | pm_cmfb, deg | 83.6 | 73.7 | 76.2 | 73.3 | 84.4 |
 | pm_vc_buffer, deg | 74.5 | 61.5 | 59.1 | 57.2 | 77.4 |
-| drain_loop_pm, deg | 88.2 | 86.3 | 87.7 | 87.5 | 89.0 |
-| tune_loop_pm, deg | 72.2 | 77.9 | 66.8 | 78.3 | 71.3 |
+| drain_loop_pm, deg | 88.3 | 86.3 | 87.7 | 87.5 | 89.0 |
+| tune_loop_pm, deg | 69.5 | 75.4 | 63.5 | 76.1 | 68.7 |
 | dac_settle_tau, ns | 0.30 | 0.17 | 0.27 | 0.24 | 0.16 |
 | ugf, % (dac toggling) | +1.73 | +0.41 | +0.94 | +0.44 | +0.47 |
-| gm_linearity, % | **4.06** | **5.14** | **5.74** | **3.02** | **5.87** |
-| dead_state_recovery, us | 1.50 | 0.75 | 1.03 | 0.84 | 1.47 |
+| gm_linearity, % | **3.81** | **4.66** | **5.03** | **2.83** | **5.37** |
+| dead_state_recovery, us | 1.59 | 0.75 | 1.06 | **no value** | 1.50 |
 
-Bold figures miss their limits. Every margin row holds at every crossing, the least being
-pm_ota at ss_hot_rc_low (56.9 degrees). One finding stays open in `signoff/pending`:
+Bold figures miss their limits. Three findings stay open in `signoff/pending`:
 
-- gm_linearity, open at every sign-off corner (2.64 to 4.79 %), is worse at three
-  crossings, up to 5.87 % at ff_cold_rc_high.
+- gm_linearity, open at every sign-off corner (1.98 to 4.65 %), reaches 5.37 % at
+  ff_cold_rc_high.
+- pm_cm reads 53.6 degrees at ss_hot_rc_low (64.8 to 73.6 at the sign-off corners).
+- dead_state at ss_hot_rc_low: the loop leaves the stuck state and toggles, but int1's
+  summing-node common mode rests 52 mV below vsum, outside the row's 50 mV window.
 
-Two were mended. ugf read -5.68 % at ff_cold_rc_high with the earlier bench's resting
-dac, and +4.49 and +4.77 % at ff_hot_1v7 and ss_hot_rc_low with the dac toggling, before
-int1's cascode current and Cs changed (design notes, tuning loop). With the first cut's
-int2 sinks, dead_state gave no value at ff_hot_1v7 and ss_hot_rc_low, because int2's
-summing-node common mode rested 68 and 75 mV below vsum, outside the row's 50 mV window;
-int2's base sinks now run at one fifth of their first-cut current (design notes,
-crossings).
+The last two came with int1's cm loop at 1.5 times its earlier scale (s 3.3 to 5.0), which
+carries the cascodes' extra 40 uA a side: more loop gain, and more base-sink current that
+follows the bias (design notes, crossings). Before that change pm_cm read 66.0 degrees and
+dead_state 0.84 us there. Two earlier findings were mended. ugf read -5.68 % at
+ff_cold_rc_high with the earlier bench's resting dac, and +4.49 and +4.77 % at ff_hot_1v7
+and ss_hot_rc_low with the dac toggling, before int1's cascode current and Cs changed
+(design notes, tuning loop). With the first cut's int2 sinks, dead_state gave no value at
+ff_hot_1v7 and ss_hot_rc_low, because int2's summing-node common mode rested 68 and 75 mV
+below vsum; int2's base sinks now run at one fifth of their first-cut current.
 
 ## Running
 
@@ -179,14 +180,17 @@ and `signoff`; the make targets install numpy, matplotlib and pytest with pip fi
 | `make crossings` | each block's shortest bench at the crossings of `benches/crossings.toml` |
 | `make vth`, `make plot` | the headroom thresholds; doc/sine_tt.png from the last sign-off |
 
-`.ci/run` (so `make test`) ran on a clean clone of commit 8ece3a9 with an empty HOME,
-on a quiet machine with eight cores: 15.8 min of wall time and 112.8 CPU-minutes (user
-6738 s, system 31 s, /usr/bin/time), exit 0, SIGNOFF OPEN. That is within the sign-off's
-budget of 150 CPU-minutes; on a 2-core machine the same work takes about an hour. The
-commits after it change only documents and `signoff/pending`'s wording.
+`.ci/run` (so `make test`) ran on a clean clone of commit 8481168 with an empty HOME,
+on a quiet machine with eight cores: 17.7 min of wall time and 124.8 CPU-minutes (user
+7452 s, system 34 s, /usr/bin/time), exit 0, SIGNOFF OPEN. That is within the sign-off's
+budget of 150 CPU-minutes; on a 2-core machine the same work takes a little over an hour.
+Two earlier commits of the same session ran it the same way: 8ece3a9 in 15.8 min (112.8
+CPU-minutes) and fa12a8d in 17.5 min (122.6). The commits after 8481168 change only
+documents and `signoff/pending`'s wording.
 
 Single runs at tt, timed eight at a time on the same machine with nothing else running
-(signoff sim, one bench a run), and the sign-off's run count:
+(signoff sim, one bench a run, the cells of b9cd327 and the ugf bench of 8ece3a9), and the
+sign-off's run count:
 
 | bench | runs | CPU-minutes a run | CPU-minutes |
 |---|---|---|---|
@@ -203,8 +207,9 @@ Single runs at tt, timed eight at a time on the same machine with nothing else r
 
 The earlier estimate of about 240 CPU-minutes came from runs timed on a machine shared
 with up to 30 other simulations (design notes, simulation cost). `make` (ones and sine at
-tt) ran to completion on a clean clone of commit 795bf3f with an empty HOME in 4.2 min
-(8.1 CPU-minutes), leaving the rows not built yet open and exiting 0.
+tt) ran to completion on a clean clone of commit 795bf3f (the cells of 8ece3a9) with an
+empty HOME in 4.2 min (8.1 CPU-minutes), leaving the rows not built yet open and exiting 0;
+it was not rerun on the later cells.
 
 ## Open items
 

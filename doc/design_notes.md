@@ -386,9 +386,10 @@ summing nodes held (gm_lin's cell, schematic) g reads 93.6, 99.6, 102.9, 104.8 a
 is 18 to 59 % across the tuning range against 4.2 % with the dac idle. gm_lin idles the
 dac, so its row does not see this; the modulator always has the dac at one state or the
 other, so the cell's linearity in operation is worse than the row reports (gm_linearity
-stays open). More cascode current is the fix; 40 uA a side more in int1 costs about
-0.14 mW of the 0.28 mW left under the power row, and the cm loop and the top sources
-(noise) must follow it.
+stays open). More cascode current is the fix; 40 uA a side more in int1 was estimated at
+0.14 mW of the 0.28 mW left under the power row, with the cm loop and the top sources
+(noise) following it. It went in with the third ugf_mismatch attempt below (0.19 mW
+measured); gm_lin with the dac resting was not rerun on it.
 
 **The ugf bench now toggles the dac.** As the modulator does, a 1010 pattern through the
 retiming flop and the dac switches on the shared, decoupled references; each window holds
@@ -450,11 +451,14 @@ design value:
 | ugf_mismatch, samples | -1.83 to +2.60 % | | | -1.83 to +2.98 % |
 | tune_loop_pm | 70.7 deg | 71.4 | 77.0 | 57.6 |
 
-The ugf bench at the five crossings reads +0.41 to +1.73 %. The cost is 0.19 mW (5.31 mW
-at tt in the ones bench) and noise: 115.9 uVrms at tt and 144.0 at ff_cold, 85 C, against
-113.3 and 138.7, from the wider top sources and the larger sinks (noise, schematic). Start-up
-reads 13.9 us at ss_cold and 6.6 us at ss_hot, dead_state 1.97 us at ff_cold, sine_gain
-+0.13 dB (signoff sim, schematic). Kept.
+The ugf bench at the five crossings reads +0.41 to +1.73 %. The cost is power and noise.
+With the cascode current alone, the ones bench read 5.31 mW at tt and the noise bench
+115.9 uVrms at tt and 144.0 at ff_cold, 85 C, against 113.3 and 138.7, from the wider top
+sources and the larger sinks. The lower Cs lowers the tuned dVC and G1 with it, so the
+input-referred noise rises again: the sign-off of 8481168 reads 5.34 mW, and 123.0 uVrms
+at tt and 153.4 at ff_cold (schematic). Start-up reads 13.9 us at ss_cold and 6.6 us at
+ss_hot, dead_state 1.97 us at ff_cold, sine_gain +0.13 dB. Kept: it closes ugf and
+ugf_mismatch, while noise was open by a factor of two before it.
 
 ## Common-mode loops
 
@@ -792,6 +796,17 @@ ss_cold and 1.31 us at ff_cold, and in 0.75 to 1.50 us at all five crossings; st
 reads 4.28 us at tt, 18.4 at ss_cold, 9.06 at ss_hot and 9.72 at ff_cold (int2's
 summing-node common mode is the slowest quantity at all but tt); the ones fractions and
 the power at tt (5.12 mW) hold.
+
+**int1's larger cm loop at ss_hot_rc_low.** After int1's cascodes went to 140 uA a side
+and its cm loop from s 3.3 to 5.0 (tuning loop, attempt 3 at ugf_mismatch), the crossings
+ran again on the cells of 8481168 (make crossings, schematic). pm_cm fell from 66.0 to
+53.6 degrees at ss_hot_rc_low and from 69.0 to 57.5 at ff_hot_1v7: the sense pair and the
+trim mirror scale with s, so the loop's gain rose by half. And dead_state gave no value at
+ss_hot_rc_low: int1's summing-node common mode rests at 0.819 V against vsum 0.871 V, the
+mechanism int2 showed, now that int1's base sinks are 1.5 times larger. Both stay open.
+Carrying the extra cascode current in sinks that follow the top sources' current density
+(a pmos copy on vtop into an nmos mirror) rather than the bias current would leave the
+loop's gain and its base share where they were.
 
 **ugf at the hot crossings.** With the ugf bench's dac resting in one state the first
 integrator read -5.68 % at ff_cold_rc_high and met the other crossings; with the dac
