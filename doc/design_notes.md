@@ -341,8 +341,8 @@ over vc1, and they move with the resistor corner and temperature: at ss_hot the 
 sits at 354 mV and the lower at 68 mV (operating point of the tuning cell, schematic).
 With vc2ref forced and swept at ss_hot (DC, schematic), the current into the forcing
 source stays between 4 and 12 nA up to 345 mV over vc1, then reaches 86 nA at 350 mV and
-0.7 uA at 355 mV, so at 0.3175 V the loop was never on it. The start-up deck now records both thresholds, and the check uses them.
-With it the startup row reads 4.72 us at tt, 19.9 us at ss_cold, 9.97 us at ss_hot and
+0.7 uA at 355 mV, so at 0.3175 V the loop was never on it. The start-up deck now
+records both thresholds, and the check uses them. With it the startup row reads 4.72 us at tt, 19.9 us at ss_cold, 9.97 us at ss_hot and
 4.66 us at ff_cold (startup, schematic, signoff sim), the slowest quantity at each
 being int2's summing-node common mode.
 
@@ -650,7 +650,8 @@ benches turned out to fit the budget; see simulation cost.)
 **Linearity cells on the first-cut tuning cell (attempt 4 at gm_linearity).** The VC2-leg
 resistor (50 ohm at w=16 l=8) and the drain pair (tail 10 uA at wx=537) were put back alone,
 on the first cut's tuning cell, with the replica's pair as strong as int1's (signoff sim,
-one bench and one corner a run, schematic):
+one bench and one corner a run, schematic; ugf from the bench of that time, with the dac
+resting, and startup from the check that still took the clamp at 320 mV):
 
 | row | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
