@@ -207,9 +207,8 @@ sign-off's run count:
 
 The earlier estimate of about 240 CPU-minutes came from runs timed on a machine shared
 with up to 30 other simulations (design notes, simulation cost). `make` (ones and sine at
-tt) ran to completion on a clean clone of commit 795bf3f (the cells of 8ece3a9) with an
-empty HOME in 4.2 min (8.1 CPU-minutes), leaving the rows not built yet open and exiting 0;
-it was not rerun on the later cells.
+tt) ran to completion on a clean clone of commit 459cd91 (the cells of 8481168) with an
+empty HOME in 4.6 min (8.8 CPU-minutes), leaving the rows not built yet open and exiting 0.
 
 ## Open items
 
