@@ -186,7 +186,7 @@ on a quiet machine with eight cores: 17.7 min of wall time and 124.8 CPU-minutes
 budget of 150 CPU-minutes; on a 2-core machine the same work takes a little over an hour.
 Two earlier commits of the same session ran it the same way: 8ece3a9 in 15.8 min (112.8
 CPU-minutes) and fa12a8d in 17.5 min (122.6). The commits after 8481168 change only
-documents and `signoff/pending`'s wording.
+documents, `signoff/pending`'s wording and one comment line in wt_cmloop.
 
 Single runs at tt, timed eight at a time on the same machine with nothing else running
 (signoff sim, one bench a run, the cells of b9cd327 and the ugf bench of 8ece3a9), and the
