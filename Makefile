@@ -1,9 +1,10 @@
 # Waitune: 2nd-order 1-bit CT delta-sigma modulator, SKY130
 CONFIG := signoff/waitune.toml
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SHELL := bash
 
-.PHONY: all deps modulator test pytest signoff pending vth plot crossings
+.PHONY: all deps layout layout-plot modulator test pytest signoff pending vth plot crossings
 
 all: modulator
 
@@ -11,26 +12,37 @@ all: modulator
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib pytest
 
+# the drawn first integrator
+layout:
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/wt_int1.py build/gds/wt_int1.gds
+
 # whole modulator on transistors at typical
 # A row that signoff/pending lists as not built yet does not stop this job; any other
 # open row, or a run that fails, does.
-modulator: deps
+modulator: deps layout
 	mkdir -p build
 	signoff sim $(CONFIG) ones sine --corner tt --out build/modulator | tee build/modulator.log; \
 		$(PYTHON) scripts/main_job.py build/modulator.log signoff/pending $${PIPESTATUS[0]}
 
 # what CI runs
-test: deps pytest pending signoff
+test: deps layout pytest pending signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn block first: a layout that fails DRC or LVS stops the job before the long runs
 signoff:
+	signoff run signoff/wt_int1.toml
 	signoff run $(CONFIG)
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# doc/wt_int1.png from the GDS
+layout-plot: layout
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/gds/wt_int1.gds doc/wt_int1.png
 
 # doc/sine_tt.png from the sine run of the last sign-off
 plot:

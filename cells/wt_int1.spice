@@ -13,24 +13,21 @@ xcm s1p s1n s1p s1n vsum vbn ibc vdd vss wt_cmloop s=5.0
 
 * INTEGRATOR
 xota s1p s1n x1p x1n vocm ibo vdd vss wt_ota
-* C1 = G1/(2 pi f_u1) = 13.6 pF a side
-xc1p0 x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xc1p1 x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xc1p2 x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xc1p3 x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xc1p4 x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xc1p5 x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xc1p6 x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xc1p7 x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xc1n0 x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xc1n1 x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xc1n2 x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xc1n3 x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xc1n4 x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xc1n5 x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xc1n6 x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xc1n7 x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-* summing-node wiring, about 40 um of metal 2 a side
-xcws1p s1p vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcws1n s1n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* C1 = G1/(2 pi f_u1) = 13.6 pF a side, top plates on the summing nodes
+xc1p0 s1n x1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1p1 s1n x1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1p2 s1n x1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1p3 s1n x1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1p4 s1n x1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1p5 s1n x1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1p6 s1n x1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1p7 s1n x1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1n0 s1p x1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1n1 s1p x1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1n2 s1p x1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1n3 s1p x1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1n4 s1p x1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1n5 s1p x1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1n6 s1p x1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc1n7 s1p x1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 .ends
