@@ -1,6 +1,7 @@
 cm_loop: loop gain of the int1 summing-node common-mode loop, broken at the sense gates
-* The bench assembles int1 from its cells, as in the wt_int1 level, so that the sense
-* inputs of the cm loop can be lifted off the summing nodes.
+* benches/cm_loop.py runs this deck on wt_int1_cmcut, the wt_int1 that signoff supplies
+* with the cm loop's sense gates moved onto two extra ports (kp, kn).
+
 * BIAS AND CONTROL VOLTAGES
 vdd vdd 0 {vdd}
 vcm vcms 0 1.2
@@ -29,18 +30,10 @@ binp inps 0 v = v(vcm) - 0.5*max(-0.4, min(0.4, v(x1p) - v(x1n)))
 binn inns 0 v = v(vcm) + 0.5*max(-0.4, min(0.4, v(x1p) - v(x1n)))
 rip inps inp 100
 rin inns inn 100
-xin da db inp inn vc1 vc2 0 wt_quad w=16 l=8
-xd1 da db vrefn vrefp vc1 vc2 0 wt_quad w=16 l=8
-xd2 da db vrefn vrefp vc1 vc2 0 wt_quad w=16 l=8
+xint1 inp inn vrefp vrefn x1p x1n s1p s1n vcm vc1 vc2 vsum vtop vgc vbn ib0 ib4 vdd 0 kp kn
++ wt_int1_cmcut
 idacp s1n 0 47u
 idacn 0 s1p 47u
-xf da db s1n s1p vtop vgc vdd 0 wt_fold wt=571 wc=127
-xcm kp kn s1p s1n vsum vbn ib4 vdd 0 wt_cmloop s=5.0
-xota s1p s1n x1p x1n vcm ib0 vdd 0 wt_ota
-xc1p x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=8
-xc1n x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=8
-xcwp s1p 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcwn s1n 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xl1 la lb x1p x1n vc1 vc2 0 wt_quad w=2 l=8
 xl2 la lb x1p x1n vc1 vc2 0 wt_quad w=2 l=8
 vla la 0 1.2

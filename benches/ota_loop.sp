@@ -1,46 +1,71 @@
 OTA differential loop gain with the int1 and int2 integrator loads
+* benches/ota_loop.py runs this deck on wt_int1_otacut, the wt_int1 that signoff supplies
+* with its OTA input gates moved onto two extra ports (g1p, g1n).
 
-* SUPPLIES AND REFERENCES
-* Each OTA has its own supply source so its current can be read without ib.
-vdd1 vdd1 0 {vdd}
-vdd2 vdd2 0 {vdd}
-vddb vddb 0 {vdd}
-vsum vsum 0 0.85
-vocm1 vocm1 0 1.2
-vocm2 vocm2 0 0.85
-vdrain vdrain 0 1.2
-vc1 vc1 0 0.08
-vc2 vc2 0 0.27
-ib1 vddb ib1 5u
-ib2 vddb ib2 5u
+* BIAS AND CONTROL VOLTAGES
+vdd vdd 0 {vdd}
+vcm vcms 0 1.2
+rcm vcms vcm 1k
+vrp vrps 0 1.45
+rrp vrps vrefp 50
+vrn vrns 0 0.95
+rrn vrns vrefn 50
+xbias vc1ref vsum vcm2 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vbn vdd 0 wt_bias
+xvc1 vc1ref vc1 ib2 vdd 0 wt_vcbuf
+vp1 p1s 0 pulse(0 {vdd} 1n 100p 100p 12.425n 31.25n)
+rp1 p1s phi1 50
+vp2 p2s 0 pulse(0 {vdd} 16.625n 100p 100p 12.425n 31.25n)
+rp2 p2s phi2 50
+* the tuning loop drives the VC2 buffer in the transient, its result holds it for .ac
+.param track=1 dvc=0.2
+bdrv vc2drv 0 v = {track}*v(vc2ref) + (1-{track})*(v(vc1)+{dvc})
+xvc2 vc2drv vc2 ib3 vdd 0 wt_vcbuf
+xtune vrefp vrefn vc1 vc2 phi1 phi2 vsum vc2ref vtop vgc vat vbn ib6 ib7 ib8 vdd 0 wt_tune
+rload1 ib1 0 100k
+rload5 ib5 0 100k
 
-* INT1
-* The loop is cut at each OTA input, between the summing node (s1p, s1n) and
-* the gate (g1p, g1n), by a series voltage source and a shunt current source.
-* Both are zero at DC, so the operating point is that of the closed loop.
-xota1 g1p g1n x1p x1n vocm1 ib1 vdd1 0 wt_ota
+* INT1, dac resting on the references, x1 fed back by the bench for an operating point
+* Bench sources return the resting dac cell's G1 x 1 V, as in the noise bench.
+binp inps 0 v = v(vcm) - 0.5*max(-0.4, min(0.4, v(x1p) - v(x1n)))
+binn inns 0 v = v(vcm) + 0.5*max(-0.4, min(0.4, v(x1p) - v(x1n)))
+rip inps inp 100
+rin inns inn 100
+xint1 inp inn vrefp vrefn x1p x1n s1p s1n vcm vc1 vc2 vsum vtop vgc vbn ib0 ib4 vdd 0 g1p g1n
++ wt_int1_otacut
+idacp s1n 0 47u
+idacn 0 s1p 47u
+* The loop is cut at the OTA input, between the summing node (s1p, s1n) and the gate
+* (g1p, g1n), by a series voltage source and a shunt current source. Both are zero at
+* DC, so the operating point is that of the closed loop.
 vt1p g1p s1p dc 0 ac 1
 vt1n g1n s1n dc 0 ac 1 180
 it1p 0 s1p dc 0 ac 0
 it1n 0 s1n dc 0 ac 0 180
-rb1p s1p vsum 1e9
-rb1n s1n vsum 1e9
-xc1p x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=8
-xc1n x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=8
-xcs1p s1p 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2
-xcs1n s1n 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2
+* int2's input cells on x1
+vdrain vdrain 0 1.2
 xq1 vdrain vdrain x1p x1n vc1 vc2 0 wt_quad w=2 l=8
 xq2 vdrain vdrain x1p x1n vc1 vc2 0 wt_quad w=2 l=8
 xq3 vdrain vdrain x1p x1n vc1 vc2 0 wt_quad w=2 l=8
 
-* INT2
-xota2 g2p g2n x2p x2n vocm2 ib2 vdd2 0 wt_ota no=8
+* The feedback is limited to +-0.4 V. Unlimited, the loop has a second solution with x1 on
+* a rail and the input cell overdriven, which the operating point can land in.
+
+* The tuning loop starts near mid-range; from a clamp it needs up to 5 us (ss_hot).
+.ic v(vc2ref)=0.29
+
+* INT2, the OTA alone with its own supply and references
+vdd2 vdd2 0 {vdd}
+vddb vddb 0 {vdd}
+vsum2 vsum2 0 0.85
+vocm2 vocm2 0 0.85
+ibint2 vddb ibint2 5u
+xota2 g2p g2n x2p x2n vocm2 ibint2 vdd2 0 wt_ota no=8
 vt2p g2p s2p dc 0 ac 1
 vt2n g2n s2n dc 0 ac 1 180
 it2p 0 s2p dc 0 ac 0
 it2n 0 s2n dc 0 ac 0 180
-rb2p s2p vsum 1e9
-rb2n s2n vsum 1e9
+rb2p s2p vsum2 1e9
+rb2n s2n vsum2 1e9
 xc2p x2p s2n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc2n x2n s2p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcs2p s2p 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2
@@ -51,12 +76,24 @@ xck2n x2n 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 .control
 set num_threads=1
-save v(s1p) v(s1n) v(g1p) v(g1n) v(x1p) v(x1n) i(vt1p) i(vt1n) i(vdd1)
+save v(vc2) v(vc1)
+
+* TUNING
+tran 1n 4.5u 0 1n
+meas tran vc2t avg v(vc2) from=4u to=4.5u
+meas tran vc1t avg v(vc1) from=4u to=4.5u
+let dvct = vc2t - vc1t
+set dvcs = $&dvct
+alterparam track=0
+alterparam dvc = $dvcs
+reset
+save v(s1p) v(s1n) v(g1p) v(g1n) v(x1p) v(x1n) i(vt1p) i(vt1n)
 save v(s2p) v(s2n) v(g2p) v(g2n) v(x2p) v(x2n) i(vt2p) i(vt2n)
 
 * OPERATING POINT
+* int1's OTA shares the cell's supply, so its current is the sum over its supply devices
 op
-let idd = -1e6 * i(vdd1)
+let idd = 1e6 * (OTA_SUPPLY_CURRENT)
 set idd_ua = "$&idd"
 let cm1 = (v(x1p) + v(x1n)) / 2
 let cm2 = (v(x2p) + v(x2n)) / 2

@@ -1,0 +1,162 @@
+"""Command benches: a deck around a cut copy of the cell that signoff supplies, run by ngspice."""
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from waitune_meas.netlist import Card, NetlistError, cut_gates, logical_lines, read_subckts, tokens
+from waitune_meas.waveform import MeasurementError
+
+KIT_DEVICE = re.compile(r"sky130_fd_pr__", re.IGNORECASE)
+STANDARD_CELL = re.compile(r"(sky130_fd_sc_[a-z]+)__", re.IGNORECASE)
+FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+FAILURE = re.compile(r"^\s*error|aborted|timestep too small", re.IGNORECASE)
+
+
+# DECK CELLS
+
+def instance_models(deck):
+    """Subcircuit names of the deck's own x cards, before its .control section."""
+    models = []
+    for line in logical_lines(deck):
+        if line.lower().startswith(".control"):
+            break
+        if line.lower().startswith("x"):
+            card = Card(tokens(line))
+            if card.model is None:
+                raise NetlistError(f"instance with no subcircuit: {line!r}")
+            models.append(card.model.lower())
+    return models
+
+
+def kit_root(header):
+    """The kit's folder (.../sky130A), from the first model file that the header includes."""
+    for line in header.splitlines():
+        match = re.match(r"\s*\.(?:include|lib)\s+\"?(\S+?)/libs\.tech/", line, re.IGNORECASE)
+        if match:
+            return Path(match.group(1))
+    raise MeasurementError("the signoff header includes no model file under libs.tech")
+
+
+def bench_cells(models, supplied, cells_dir, kit):
+    """Subcircuits that the models need beyond the supplied ones, found in the project's
+    cells (cells/NAME.spice) or the kit's standard cells, with everything they use."""
+    found = {}
+    libraries = {}
+    pending = list(models)
+    while pending:
+        model = pending.pop()
+        if model in supplied or model in found or KIT_DEVICE.match(model):
+            continue
+        standard = STANDARD_CELL.match(model)
+        if standard:
+            library = standard.group(1).lower()
+            if library not in libraries:
+                path = kit / "libs.ref" / library / "spice" / f"{library}.spice"
+                libraries[library] = read_subckts(_read(path))
+            cells = libraries[library]
+        else:
+            cells = read_subckts(_read(Path(cells_dir) / f"{model}.spice"))
+        if model not in cells:
+            raise NetlistError(f"no .subckt {model} where the bench looked for it")
+        found[model] = cells[model]
+        pending += [card.model.lower() for card in cells[model].cards
+                    if card.name.startswith("x") and card.model]
+    return found
+
+
+def _read(path):
+    try:
+        return Path(path).read_text()
+    except OSError as err:
+        raise MeasurementError(f"{path}: unreadable ({err})") from err
+
+
+# RUN
+
+def run_ngspice(deck, log):
+    """ngspice in batch mode on deck, its whole output in log; fails on any error line."""
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, text=True,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    log.write_text(result.stdout)
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice exit status {result.returncode}, see {log}")
+    failures = [line.strip() for line in result.stdout.splitlines() if FAILURE.search(line)]
+    if failures:
+        raise MeasurementError(f"ngspice: {failures[0]} (see {log})")
+    return result.stdout
+
+
+def read_figures(output, names):
+    """Last value printed as 'name = number' for each name; all must be there and finite."""
+    values = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1).lower() in names:
+            values[match.group(1).lower()] = match.group(2)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"no figure {', '.join(missing)} in the ngspice output")
+    figures = {}
+    for name in names:
+        try:
+            figures[name] = float(values[name])
+        except ValueError as err:
+            raise MeasurementError(f"{name} = {values[name]} is no number") from err
+        if not math.isfinite(figures[name]):
+            raise MeasurementError(f"{name} is {values[name]}")
+    return figures
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set; signoff runs this bench")
+    return value
+
+
+def cut_bench(template, cell, copy, cut, ports, names, replace=None):
+    """Run the deck template around the cut copy of cell and return its figures.
+
+    The template names the copy as its subcircuit. replace, given the supplied cells,
+    returns words of the template and the text that stands for each (device names); every
+    word must occur once.
+    """
+    run = Path(environment("SIGNOFF_DIR"))
+    header_path = environment("SIGNOFF_HEADER")
+    netlist_path = Path(environment("SIGNOFF_NETLIST"))
+    header = _read(header_path)
+    supplied = read_subckts(_read(netlist_path))
+    root = Path(__file__).resolve().parents[1]
+
+    cut_cell, moves = cut_gates(supplied, cell, copy, cut, ports)
+    for card, old, new in moves:
+        print(f"cut: {card} gate moved from {old} to port {new}", flush=True)
+
+    deck = _read(template)
+    for word, text in (replace(supplied) if replace else {}).items():
+        if deck.count(word) != 1:
+            raise MeasurementError(f"{template}: {word} occurs {deck.count(word)} times, not once")
+        deck = deck.replace(word, text)
+    models = instance_models(deck)
+    if copy.lower() not in models:
+        raise MeasurementError(f"{template} has no instance of {copy}")
+    needed = bench_cells(models, set(supplied) | {copy.lower()}, root / "cells", kit_root(header))
+
+    (run / f"{copy}.spice").write_text(cut_cell.text() + "\n")
+    (run / "bench_cells.spice").write_text(
+        "\n\n".join(subckt.text() for subckt in needed.values()) + "\n")
+    title, _, body = deck.partition("\n")
+    includes = [header_path, str(netlist_path),
+                str(run / f"{copy}.spice"), str(run / "bench_cells.spice")]
+    deck_path = run / Path(template).name
+    deck_path.write_text("\n".join([title] + [f".include {path}" for path in includes] + [body]))
+
+    output = run_ngspice(deck_path, run / "ngspice.log")
+    return read_figures(output, names)
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
