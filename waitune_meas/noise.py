@@ -80,27 +80,74 @@ def _is_source_of(name, separator, entries):
     return bool(found) and source.isalnum() and owner in entries
 
 
+def device_path(device):
+    """Instance path of a device, without ngspice's type letter (m.xint1.xin.xm1.m0)."""
+    head, dot, tail = device.partition(".")
+    return tail if dot and len(head) == 1 else device
+
+
 def block_of(device, blocks):
     """First block whose instance prefix the device's path starts with, else 'rest'."""
-    head, dot, tail = device.partition(".")
-    path = tail if dot and len(head) == 1 else device
+    path = device_path(device)
     for block, prefixes in blocks:
         if any(path.startswith(prefix) for prefix in prefixes):
             return block
     return "rest"
 
 
-def split(vectors, blocks, tolerance=0.01):
-    """Noise of each block in V rms, summed in power over its devices.
+def card_below(device, top):
+    """Card directly below instance top in a device's path (x12 of m.xint1.x12.m0), or None."""
+    parts = device_path(device).split(".")
+    return parts[1] if len(parts) > 2 and parts[0] == top else None
 
+
+def connection_blocks(cell, rules):
+    """Block of each card of a flat cell, by the first rule that its nets meet, else 'rest'.
+
+    A rule is (block, terminal, nets): terminal 'gate' (a MOSFET's) or 'any', and a net
+    ending in '*' stands for every net that starts so.
+    """
+    def meets(card, terminal, nets):
+        if terminal == "gate":
+            pins = [card.nodes[1]] if card.is_mosfet() else []
+        else:
+            pins = card.nodes
+        return any(pin == net or (net.endswith("*") and pin.startswith(net[:-1]))
+                   for pin in pins for net in nets)
+
+    return {card.name: next((block for block, terminal, nets in rules
+                             if meets(card, terminal, nets)), "rest")
+            for card in cell.cards}
+
+
+def by_connection(top, cards, outside):
+    """Classifier for split: devices below top by their card's block, others by prefix."""
+    def classify(device):
+        name = card_below(device, top)
+        if name is None:
+            return block_of(device, outside)
+        if name not in cards:
+            raise MeasurementError(f"{device}: no card {name} in {top}'s netlist")
+        return cards[name]
+    return classify
+
+
+def split(vectors, blocks, tolerance=0.01, classify=None):
+    """Noise of each block in V rms, summed in power over its devices, and each device's.
+
+    classify names a device's block (default: by the blocks' prefixes, else 'rest').
     Fails if the blocks do not add up, in power, to the plot's total within the
     relative tolerance.
     """
+    classify = classify or (lambda device: block_of(device, blocks))
     totals = device_totals(vectors)
     power = {block: 0.0 for block, _ in blocks}
     power["rest"] = 0.0
     for device, value in totals.items():
-        power[block_of(device, blocks)] += value ** 2
+        block = classify(device)
+        if block not in power:
+            raise MeasurementError(f"{device}: block {block} is not one of the split's")
+        power[block] += value ** 2
 
     total = vectors[TOTAL] ** 2
     if total <= 0:
