@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from waitune_meas.command_bench import bench_cells, instance_models, kit_root, read_figures
+from waitune_meas.command_bench import (FAILURE, bench_cells, instance_models, kit_root,
+                                        read_figures)
 from waitune_meas.netlist import (CM_SENSE, OTA_INPUT, NetlistError, cut_gates, ngspice_device,
                                   read_subckts, supply_devices, tokens)
 from waitune_meas.waveform import MeasurementError
@@ -210,3 +211,14 @@ def test_figures_are_read_whole():
         read_figures("pm_deg = nan\n", ["pm_deg"])
     with pytest.raises(MeasurementError):
         read_figures("pm_deg = $&pm\n", ["pm_deg"])
+
+
+def test_ngspice_failures_are_recognised():
+    for line in ["Error: measure fc (WHEN) : out of interval",
+                 "ERROR: output common mode off its reference, no figures",
+                 "doAnalyses: TRAN:  Timestep too small; time = 1e-07",
+                 "tran simulation(s) aborted"]:
+        assert FAILURE.search(line)
+    for line in ["Warning: Drain conductance reset to 1.0e3 mho.", "pm_deg = 59.3",
+                 "Note: Dynamic gmin stepping completed"]:
+        assert not FAILURE.search(line)

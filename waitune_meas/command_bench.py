@@ -103,7 +103,7 @@ def read_figures(output, names):
         try:
             figures[name] = float(values[name])
         except ValueError as err:
-            raise MeasurementError(f"{name} = {values[name]} is no number") from err
+            raise MeasurementError(f"{name} reads {values[name]!r}, no number") from err
         if not math.isfinite(figures[name]):
             raise MeasurementError(f"{name} is {values[name]}")
     return figures
