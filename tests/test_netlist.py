@@ -116,11 +116,13 @@ def test_flat_cut_with_one_device_missing_fails():
         cut_gates(cells, "wt_int1", "wt_int1_cut", OTA_INPUT, ("gp", "gn"))
 
 
-def test_flat_cut_with_a_third_device_fails():
-    finger = "X999 xota_o1n s1p xota_tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5\n.ends"
-    cells = flat(lambda text: text.replace(".ends", finger))
-    with pytest.raises(NetlistError):
-        cut_gates(cells, "wt_int1", "wt_int1_cut", OTA_INPUT, ("gp", "gn"))
+def test_flat_cut_moves_every_finger_either_way_round():
+    fingers = ("X998 xota_o1n s1p xota_tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5\n"
+               "X999 xota_tail s1n xota_o1p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5\n.ends")
+    cells = flat(lambda text: text.replace(".ends", fingers))
+    copy, moves = cut_gates(cells, "wt_int1", "wt_int1_cut", OTA_INPUT, ("gp", "gn"))
+    assert {card: old for card, old, _ in moves}["x998"] == "s1p"
+    assert copy.instance("x999").nodes[1] == "gn" and len(moves) == 4
 
 
 def test_flat_cut_with_both_on_one_side_fails():

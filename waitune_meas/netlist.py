@@ -144,9 +144,11 @@ def cut_gates(cells, cell, name, cut, ports):
     Returns the copy and the (card, old net, new net) of each move.
     """
     # Rule: in the schematic, the first two pins of the block's instance, which must be
-    # the two gate nets in order; in a flat (extracted) cell, every MOSFET whose source is
-    # on the block's tail net (block_tail) and whose gate is one of the gate nets. Either
-    # way exactly two moves, one on each gate net, or the cut fails.
+    # the two gate nets in order; in a flat (extracted) cell, every MOSFET with a source or
+    # drain on the block's tail net (block_tail) and its gate on one of the gate nets,
+    # since the layout draws each device as fingers and Magic names either end the drain.
+    # The schematic cut moves exactly the two pins, the flat one at least one device on
+    # each gate net, or the cut fails.
     source = cells.get(cell.lower())
     if source is None:
         raise NetlistError(f"no .subckt {cell} in the netlist")
@@ -174,15 +176,15 @@ def cut_gates(cells, cell, name, cut, ports):
             if not card.is_mosfet():
                 continue
             drain, gate, source_net, bulk = card.nodes
-            if source_net == cut.tail and gate in cut.gates:
+            if cut.tail in (drain, source_net) and gate in cut.gates:
                 card.tokens[2] = port_of[gate]
                 moves.append((card.name, gate, port_of[gate]))
 
-    found = sorted(net for _, net, _ in moves)
-    if len(moves) != 2 or found != sorted(cut.gates):
+    found = sorted(set(net for _, net, _ in moves))
+    if found != sorted(cut.gates) or (block is not None and len(moves) != 2):
         listed = ", ".join(f"{card} on {net}" for card, net, _ in moves) or "none"
         raise NetlistError(
-            f"{cell}: expected one cut on each of {list(cut.gates)} "
+            f"{cell}: expected a cut on each of {list(cut.gates)} "
             f"({cut.block} or MOSFETs on {cut.tail}), found {listed}")
     return copy, moves
 

@@ -11,22 +11,21 @@ X6 db inn vc1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 
 X7 x1n ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X8 xcm_rsa vss vss sky130_fd_pr__res_high_po w=2.8 l=40
 X9 x1p xota_sense vss sky130_fd_pr__res_high_po_0p35 l=300
-X10 x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+X10 s1n x1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 X11 da inp vc1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-X12 x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+X12 s1n x1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 X13 xota_tail ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X14 x1n ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X15 x1n ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X16 xota_cmref vocm xota_cmtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X17 xota_o1p s1n xota_tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
-X18 s1n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 X19 da inn vc2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 X20 s1n xcm_vtrim xcm_rkb vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 X21 xota_o1p xota_pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 X22 xota_tail ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X23 x1p ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X24 xota_cmtail ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-X25 x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+X25 s1n x1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 X26 x1n ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X27 x1p ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X28 da vtop xf_ta vdd sky130_fd_pr__pfet_01v8_lvt w=571 l=0.5 ad=165.59 as=165.59 pd=1142.58 ps=1142.58
@@ -40,14 +39,13 @@ X35 xota_pbias ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 X36 db inp vc2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 X37 xota_tail ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X38 xota_o1n xota_pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-X39 x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+X39 s1p x1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 X40 x1p ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X41 db dacn vc2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 X42 x1n ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X43 s1p vbn xcm_rsa vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 X44 x1n ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-X45 x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-X46 s1p vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+X45 s1n x1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 X47 x1n ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X48 x1n ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X49 x1n ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -64,21 +62,21 @@ X59 xota_cmfb xota_sense xota_cmtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 a
 X60 x1n ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X61 x1n ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X62 xcm_tail ibc vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-X63 x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+X63 s1p x1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 X64 x1p ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X65 x1p ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X66 xota_tail ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-X67 x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-X68 x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+X67 s1p x1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+X68 s1p x1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 X69 x1p ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X70 xcm_vtrim xcm_vtrim xcm_rd vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 X71 xota_zero_p x1p sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 X72 xota_cmfb xota_cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 X73 xota_cmtail ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-X74 x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+X74 s1p x1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 X75 xota_o1n s1p xota_tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 X76 xcm_d1 xcm_d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-X77 x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+X77 s1p x1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 X78 xota_o1n xota_zero_p vss sky130_fd_pr__res_high_po_0p35 l=2.75
 X79 vdd xf_tb vss sky130_fd_pr__res_high_po w=5.94792 l=4.4
 X80 xcm_d2 xcm_d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -94,21 +92,21 @@ X89 s1p vgc db vdd sky130_fd_pr__pfet_01v8_lvt w=127 l=0.5 ad=36.83 as=36.83 pd=
 X90 x1p ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X91 da dacp vc2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 X92 x1p xota_sense sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-X93 x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-X94 x1n s1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+X93 s1p x1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+X94 s1p x1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 X95 xota_zero_n x1n sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 X96 x1p ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X97 xota_cmtail ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-X98 x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+X98 s1n x1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 X99 x1n xota_sense vss sky130_fd_pr__res_high_po_0p35 l=300
 X100 x1n ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X101 s1p xcm_vtrim xcm_rka vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 X102 db vtop xf_tb vdd sky130_fd_pr__pfet_01v8_lvt w=571 l=0.5 ad=165.59 as=165.59 pd=1142.58 ps=1142.58
 X103 x1p ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-X104 x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+X104 s1n x1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 X105 x1n xota_o1p vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.3 ad=29 as=29 pd=200.58 ps=200.58
 X106 x1p ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-X107 x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+X107 s1n x1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 X108 xcm_rka vss vss sky130_fd_pr__res_high_po w=7 l=40
 X109 da dacn vc1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 X110 x1p xota_o1n vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.3 ad=29 as=29 pd=200.58 ps=200.58
@@ -117,7 +115,7 @@ X112 db dacp vc1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.
 X113 da dacn vc1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 X114 xcm_rd vss vss sky130_fd_pr__res_high_po w=1.75 l=40
 X115 x1p ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-X116 x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+X116 s1n x1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 X117 db dacp vc1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 X118 x1p ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X119 xota_pbias xota_pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
