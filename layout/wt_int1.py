@@ -393,12 +393,13 @@ def cap(w, l, top, bottom):
 def c1_array(d, x, y):
     """C1 as four columns of four 29 um units, P N N P, with a dummy column at each end.
     Each column is one bottom plate; the P side leaves downwards on its bottom plate and
-    upwards on its top plate, the N side the other way."""
+    upwards on its top plate, the N side the other way. The dummies are shorted to vss, so
+    that they load neither output."""
     unit, gap, pitch = 29.0, 1.5, 31.5
     height = 4 * unit + 3 * gap
     columns = ["dummy", "p", "n", "n", "p", "dummy"]
-    nets = {"p": ("s1n", "x1p"), "n": ("s1p", "x1n"), "dummy": ("x1p", "x1p")}
-    below = {"s1p": y - 3.5, "x1p": y - 6.5}
+    nets = {"p": ("s1n", "x1p"), "n": ("s1p", "x1n"), "dummy": ("vss", "vss")}
+    below = {"s1p": y - 3.5, "x1p": y - 6.5, "vss": y - 9.5}
     above = {"s1n": y + height + 3.5, "x1n": y + height + 6.5}
     spans = {}
     for k, kind in enumerate(columns):
@@ -412,12 +413,11 @@ def c1_array(d, x, y):
             up = 0.0 if j < 3 else (4.0 if kind == "p" else 0.0)
             top_strips(d, cx, uy, unit, unit, (gap + 0.4 if j > 0 else down, up))
         if kind == "dummy":
-            # both plates on x1p, so the unit is a shorted dummy
             d.box("met3", cx - 0.5, y - 2.5, cx + unit + 0.5, y)
             d.via("via3", cx + 1.0, y - 1.9, cx + unit - 1.0, y - 0.9)
             d.box("met4", cx + 0.2, y - 2.0, cx + unit - 0.2, y - 0.8)
-            d.box("met3", cx + 10.0, below["x1p"] - 0.7, cx + unit - 10.0, y - 2.5)
-            d.via("via2", cx + 10.2, below["x1p"] - 0.5, cx + unit - 10.2, below["x1p"] + 0.5)
+            d.box("met3", cx + 10.0, below["vss"] - 0.7, cx + unit - 10.0, y - 2.5)
+            d.via("via2", cx + 10.2, below["vss"] - 0.5, cx + unit - 10.2, below["vss"] + 0.5)
         elif kind == "p":
             d.box("met3", cx + 2.0, below["x1p"] - 0.7, cx + unit - 2.0, y)
             d.via("via2", cx + 2.2, below["x1p"] - 0.5, cx + unit - 2.2, below["x1p"] + 0.5)
@@ -428,6 +428,7 @@ def c1_array(d, x, y):
             a, b = spans.get(net, (cx, cx + unit))
             spans[net] = (min(a, cx), max(b, cx + unit))
     right = x + len(columns) * pitch
+    d.track("vss", "met2", x, below["vss"], right, 1.4)
     d.track("x1p", "met2", spans["x1p"][0], below["x1p"], right, 1.4)
     d.track("s1p", "met4", spans["s1p"][0], below["s1p"], right, 1.4)
     d.track("s1n", "met4", spans["s1n"][0], above["s1n"], right, 1.4)
@@ -475,11 +476,13 @@ def rows(d):
                    res(2.8, 40, "cm_rsa", "vss"), res(2.8, 40, "cm_rsb", "vss")),
 
     ], [
-        # OTA, input pair ABBA in its own ring
+        # OTA, input pair AABBBBAA in its own ring, the tail on the outer strips so that the
+        # dummies load neither output of the first stage
         Row(d, p, "vss").add(
-            lambda d, x, y: mos(d, x, y, n, 30, 1.5,
-                                ["ota_o1n", "ota_o1n", "ota_tail", "ota_o1p", "ota_tail", "ota_o1n", "ota_o1n"],
-                                ["ota_o1n", "s1p", "s1n", "s1n", "s1p", "ota_o1n"])),
+            lambda d, x, y: mos(d, x, y, n, 15, 1.5,
+                                ["ota_tail", "ota_tail", "ota_o1n", "ota_tail", "ota_o1p", "ota_tail",
+                                 "ota_o1p", "ota_tail", "ota_o1n", "ota_tail", "ota_tail"],
+                                ["ota_tail", "s1p", "s1p", "s1n", "s1n", "s1n", "s1n", "s1p", "s1p", "ota_tail"])),
         Row(d, p, "vss").add(
             fingers(n, 32, 1, "ota_tail", "ibo", "vss", 2, lvt=False),
             fingers(n, 4, 1, "ibo", "ibo", "vss", lvt=False),
@@ -499,9 +502,9 @@ def rows(d):
             fingers(p, 8, 1, "ota_cmref", "ota_cmref", "vdd"),
             fingers(p, 100, 0.3, "x1p", "ota_o1n", "vdd", 4, lvt=False),
             fingers(p, 100, 0.3, "x1n", "ota_o1p", "vdd", 4, lvt=False)),
-        Row(d).add(res(0.35, 2.75, "ota_zero_p", "ota_o1n"), res(0.35, 2.75, "ota_zero_n", "ota_o1p"),
+        Row(d).add(res(0.35, 2.0, "ota_zero_p", "ota_o1n"), res(0.35, 2.0, "ota_zero_n", "ota_o1p"),
                    serpentine(0.35, 300, 7, "x1p", "ota_sense"), serpentine(0.35, 300, 7, "x1n", "ota_sense")),
-        Row(d).add(cap(18.5, 18.5, "ota_zero_p", "x1p"), cap(18.5, 18.5, "ota_zero_n", "x1n"),
+        Row(d).add(cap(19.5, 19.5, "ota_zero_p", "x1p"), cap(19.5, 19.5, "ota_zero_n", "x1n"),
                    cap(7, 7, "x1p", "ota_sense"), cap(7, 7, "x1n", "ota_sense")),
     ]
 
@@ -523,7 +526,7 @@ def place(d, middle):
     for row in right:
         y2, r = row.draw(middle, y2)
         y2 += 1.0
-    y2, r = c1_array(d, middle + 2.0, y2 + 8.0)
+    y2, r = c1_array(d, middle + 2.0, y2 + 11.0)
     return max(y, y2), edge
 
 
