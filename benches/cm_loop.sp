@@ -50,6 +50,8 @@ ekn kn inj s1n 0 1
 * The tuning loop starts near mid-range; from a clamp it needs up to 5 us (ss_hot).
 .ic v(vc2ref)=0.29
 
+* KLU solver for speed; this deck runs no .noise, which KLU breaks
+.options klu
 .control
 set num_threads=1
 save v(vc2) v(vc1)

@@ -51,6 +51,8 @@ xqa qa qb inp inn qvc1 qvc2 0 wt_quad w=16 l=8
 * The tuning loop starts near mid-range; from a clamp it needs up to 5 us (ss_hot).
 .ic v(vc2ref)=0.29
 
+* KLU solver for speed; this deck runs no .noise, which KLU breaks
+.options klu
 .control
 set num_threads=1
 tran 1n 4.5u 0 1n

@@ -74,6 +74,8 @@ xcs2n s2n 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2
 xck2p x2p 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xck2n x2n 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
+* KLU solver for speed; this deck runs no .noise, which KLU breaks
+.options klu
 .control
 set num_threads=1
 save v(vc2) v(vc1)

@@ -65,6 +65,8 @@ xint1 inp inn d1p d1n x1p x1n s1p s1n vcm vc1 vc2 vsum vtop vgc vbn ib0 ib4 vdd 
 * The tuning loop starts near mid-range; from a clamp it needs up to 5 us (ss_hot).
 .ic v(vc2ref)=0.29
 
+* KLU solver for speed; this deck runs no .noise, which KLU breaks
+.options klu
 .control
 set num_threads=1
 save v(x1p) v(x1n) v(vc1) v(vc2) i(vdd)
