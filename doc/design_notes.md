@@ -756,6 +756,86 @@ is not sized yet.
 **ngspice time step.** A second `tran` with a smaller step than the first failed on a clock
 edge with "timestep too small". Every `tran` of a deck uses the same step.
 
+## Layout
+
+`layout/wt_int1.py` draws the first integrator from the kit's layers with klayout.db. The
+devices sit in rows, each row on a common diffusion edge inside its own tap ring, with a
+metal 2 channel above it for the source and drain strips and one below for the gates. Each
+net with more than one track, and every port, has a metal 3 spine between the two stacks
+of rows; tracks from the right stack reach the spines on metal 4, so they never meet those
+from the left. C1 sits above the right stack. Figures here are from `signoff sim` on the
+extracted netlist unless an entry says otherwise.
+
+**Ring corners broke licon.1 and li.5.** The cut arrays of a tap ring's four sides met at
+the corners, and the horizontal sides' end cuts had 0.04 um of li around them. The side
+arrays now stop 0.3 um short of each corner and the li is 0.33 um wide.
+
+**Narrow resistors broke rpm.1a and psdm.1.** The 0.35 um resistors had 0.2 um of rpm on
+each side (rpm must be 1.27 um wide), and the serpentine's segments, 1.95 um apart, each
+had its own psdm. The rpm is now at least 1.27 um wide and one rpm and psdm cover a whole
+serpentine.
+
+**The top sources broke LU.3 in Magic.** 35.7 um fingers in a ring with no other tap put
+their middle 17 um from an n tap. Shorter fingers (17.8 um) passed but made 64 transistors
+of the two top sources. Each island of two fingers now has its own well tap on its left, so
+the fingers are 71.4 um long and the two top sources are 16 transistors.
+
+**Metal 3 and 4 spacing at the crossings.** A right-stack track turns up to metal 4 at
+its left end, and that via pair sat 0.26 um from the first strap of a capacitor row. Tracks
+now begin 2.2 um before their first strap.
+
+**The capacitor row shorted four nets (LVS).** The MIM top plates rose through the channel
+on metal 4 and met the right stack's metal 4 crossings: ota_zero_p, ota_zero_n and
+ota_sense were joined to x1n. The top plate now drops to metal 3 just above its capacitor,
+about 1.8 um clear of the bottom plate, and no metal 4 enters a channel.
+
+**Dummies tied off to vss stayed in the netlist (LVS).** netgen drops only dummies whose
+terminals are all on one net, so a dummy with its gate on vss and both ends on vc1 counted
+as a fifth quad device. Every dummy is now shorted to the strip it sits on.
+
+**Wide straps shorted vc1 to vss (LVS).** Straps 2 um wide over the outer strips of a quad
+reached the ring's tie. Only inner strips get the wide strap.
+
+**Extraction moved ugf by 4 %.** ugf read -3.36 % extracted against +0.75 % on the
+schematic (tt). The extraction put 615 fF between s1n and x1p, 4.5 % of C1: Magic counts
+metal 4 over metal 3 as wiring even where capm lies between them and shields it. The top
+plates are now strapped by three 0.8 um metal 4 strips a unit instead of a full sheet,
+which leaves 146 fF across C1 (1.1 %), and ugf reads -0.03 % (ugf, tt, extracted). The
+rest is counted twice by the extraction and stays in every extracted figure.
+
+**Extraction took pm_ota to 50 degrees.** With the real int1 around it the OTA loop had
+59.3 degrees on the schematic at tt and 54.8 at ff_cold (ota_loop, the command bench that
+cuts the loop inside wt_int1), and the extracted netlist read 50.8 at tt. Two causes:
+- The input pair was drawn ABBA with its dummies on the outer strips, which are o1n, so
+  both dummies loaded one first-stage output only. The pair is now AABBBBAA with the tail
+  on the outer strips and the dummies shorted to it: 53.5 degrees at tt.
+- C1's dummy columns had both plates on x1p, which put 130 fF more on x1p than on x1n.
+  They are now on vss.
+The compensation was then retuned for the drawn load, one sweep of Rz (1.0 to 6.0 um) and
+Cc (18.5 to 22 um) on the extracted netlist at tt and ff_cold. Rz 2.0 um and Cc 19.5 um
+give 57.9 to 66.6 degrees over the corners with GBW 69 MHz at ss_hot, above its 65 MHz
+target; Cc 20 um would give 60 degrees at ff_cold but GBW 64 MHz at ss_cold. int2 keeps
+its own values.
+
+**The planted nulling-resistor fault is no longer caught.** It shortens wt_ota's default
+Rz, which int1's OTA no longer takes (it is drawn, with its own values), and int2's OTA
+keeps 68 degrees with it (ota_loop, tt, schematic). It stays in as a listed miss.
+
+**The extracted netlist cost 43 to 90 % more simulation time.** A ugf run at tt took 110 s
+against 59 s on the schematic, with 180 transistors in int1 against about 55 device
+evaluations (the schematic's m=8 and m=20 devices are evaluated once). Longer fingers on the
+top sources, cascodes, OTA sinks and drivers and the cm sinks brought int1 to 105
+transistors and the run to 85 s. Of the rest, the ten shorted dummies cost 9 s and the
+parasitic capacitors 5 s (one run each with them taken out of a copy of the netlist). The
+dummies stay, because they keep the outer fingers' diffusion like the inner ones'. KLU,
+which the ugf, gm_lin, tune_loop, ota_loop and cm_loop decks now use, took the ugf run
+from 85 to 65 s with the same figure, and gave the same figures on the other four at tt.
+
+**Not drawn.** The VC2-leg degeneration that the plan puts beside each quad is not in the
+circuit (it was taken back, see integration), so it is not drawn. C1 has dummy columns at
+both ends but no dummy rows, because each column's plates leave through its top and bottom
+edges.
+
 ## Crossings
 
 **int2's summing nodes rested low when hot at 1.7 V with low resistors.** At the crossings
