@@ -439,8 +439,8 @@ def c1_array(d, x, y):
 def rows(d):
     """The rows left of the spines, bottom to top, and those right of them."""
     n, p = "n", "p"
-    cascode = 127 / 4
-    top_source = 571 / 8
+    cascode = 127 / 4          # wc = 127 um, four fingers a side
+    top_source = 571 / 8       # wt = 571 um, eight fingers a side
     return [
         # INPUT AND DAC CELLS
         Row(d, p, "vss").add(quad("inp", "inn")),

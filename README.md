@@ -65,6 +65,42 @@ power row, the tuning accuracy or the sign-off's run time.
 doc/sine_tt.png, made by `make plot` (scripts/plot_sine.py) from the sine run of that
 sign-off, shows the states and a 64-sample average of the bit stream against the input.
 
+## Layout
+
+The first integrator is drawn: `layout/wt_int1.py` (klayout.db, run by `make layout`)
+places and wires the kit's devices from their layers and writes build/gds/wt_int1.gds,
+which is built, never committed. `signoff/wt_int1.toml` judges the drawn block: zero DRC
+errors in the kit's KLayout deck and in Magic's full rules, an LVS match by Magic and
+netgen, the extraction, its own row and its planted fault. Every bench that instantiates
+wt_int1 then simulates the extracted netlist (capacitance only, as Magic extracts it).
+
+![wt_int1 layout](doc/wt_int1.png)
+
+doc/wt_int1.png is made by `make layout-plot` (scripts/plot_layout.py). Three quad rows
+sit at the lower left, the fold and the cm loop above them, the metal 3 spines in the
+middle, the OTA on the right and C1 at the upper right.
+
+| item | drawn |
+|---|---|
+| area | 139,850 um2 (372 by 376 um), C1 included |
+| devices | 105 transistors, 23 resistor segments, 28 MIM units (16 of C1, 8 dummies, 4 in the OTA) |
+| wiring capacitance | 3.66 pF in all; summing nodes 232 fF a side (row summing_node_wiring, at most 680 fF), outputs 317 fF a side |
+| across C1 | 146 fF a side (1.1 % of C1), metal 4 over metal 3 that Magic counts even across capm |
+| quads | four devices as two fingers each, ABCD DCBA on one diffusion, a shorted dummy at each end, a tap ring per quad |
+| fold | top sources ABBA twice and cascodes ABBA, on islands of two fingers, a well tap beside each top-source island |
+| cm loop sense | the sense pair and its vsum device in common centroid (8 fingers), dummies at the ends |
+| OTA input pair | AABBBBAA with the tail on the outer strips, tail dummies, its own tap ring |
+| C1 | columns P N N P of four 29 um units, both sides interleaved, a dummy column on vss at each end |
+| VC1, VC2 | 3 um metal 2 tracks, 4 um metal 3 spines; quad source straps 2 um wide |
+| ports | every port labelled on metal 3, in the top cell |
+
+The drawn block ends SIGNOFF PASS in its own configuration. Its planted fault
+(`tests/faults/quad_strips_swapped.patch`, the mirrored half of every quad with its drain
+strips swapped) fails LVS. The layout's failures and how they were mended, including the
+compensation retuned for the drawn load, are in the design notes (layout). The floorplan
+leaves about a quarter of the area empty, right of the OTA rows and under C1, because the
+rows are stacked in two columns of very different widths.
+
 ## Loop
 
 | quantity | value |
@@ -132,53 +168,56 @@ path is an lvt device.
 The sign-off corners pair slow process with low supply and fast process with high supply
 and cold. `make crossings` runs each block's shortest bench at the crossings that the
 specification's ranges also allow (`benches/crossings.toml`), outside CI. Every figure
-below is from one such run of the cells of 8481168 (signoff sim, one corner a run,
-schematic).
+below is from one such run of this commit's cells (signoff sim, one corner a run; pm_cmfb
+from a run of cmfb_loop alone after its OTAs took the levels' values). ugf, pm_ota, pm_cm
+and dead_state_recovery run the extracted first integrator, the others the schematic.
 
 | row | ss_cold_1v9 | ff_hot_1v7 | ss_cold_rc_low | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|
 | process, vdd, temp | ss, 1.9 V, -20 C | ff, 1.7 V, 85 C | ss, 1.7 V, -20 C | ss, 1.7 V, 85 C | ff, 1.9 V, -20 C |
 | res and cap | high | low | low | low | high |
-| pm_ota, deg | 65.7 | 58.5 | 58.6 | 56.9 | 63.8 |
-| pm_cm, deg | 74.9 | 57.5 | 61.0 | **53.6** | 76.7 |
-| pm_cmfb, deg | 83.6 | 73.7 | 76.2 | 73.3 | 84.4 |
+| pm_ota, deg | 65.8 | 57.9 | 56.0 | 56.8 | 66.4 |
+| pm_cm, deg | 75.0 | 57.8 | 62.0 | **54.2** | 76.7 |
+| pm_cmfb, deg | 82.2 | 73.8 | 76.0 | 73.4 | 82.9 |
 | pm_vc_buffer, deg | 74.5 | 61.5 | 59.1 | 57.2 | 77.4 |
 | drain_loop_pm, deg | 88.3 | 86.3 | 87.7 | 87.5 | 89.0 |
 | tune_loop_pm, deg | 69.5 | 75.4 | 63.5 | 76.1 | 68.7 |
 | dac_settle_tau, ns | 0.30 | 0.17 | 0.27 | 0.24 | 0.16 |
-| ugf, % (dac toggling) | +1.73 | +0.41 | +0.94 | +0.44 | +0.47 |
+| ugf, % (dac toggling) | +0.94 | -0.15 | -0.32 | -0.83 | **-18.8** |
 | gm_linearity, % | **3.81** | **4.66** | **5.03** | **2.83** | **5.37** |
-| dead_state_recovery, us | 1.59 | 0.75 | 1.06 | **no value** | 1.50 |
+| dead_state_recovery, us | 1.59 | 0.75 | 1.06 | **4.44** | 1.63 |
 
-Bold figures miss their limits. Three findings stay open in `signoff/pending`:
+Bold figures miss their limits. Four findings stay open in `signoff/pending`:
 
-- gm_linearity, open at every sign-off corner (1.98 to 4.65 %), reaches 5.37 % at
-  ff_cold_rc_high.
-- pm_cm reads 53.6 degrees at ss_hot_rc_low (64.8 to 73.6 at the sign-off corners).
+- gm_linearity, open at every sign-off corner, reaches 5.37 % at ff_cold_rc_high.
+- pm_cm reads 54.2 degrees at ss_hot_rc_low.
 - dead_state at ss_hot_rc_low: the loop leaves the stuck state and toggles, but int1's
-  summing-node common mode rests 52 mV below vsum, outside the row's 50 mV window.
+  summing-node common mode comes back within 50 mV of vsum only after 4.44 us.
+- ugf at ff_cold_rc_high: int1's OTA, with the larger Miller capacitor that pm_ota needs
+  at ff_cold once drawn, no longer holds its summing nodes through the dac's current
+  steps (design notes, layout). With int2's compensation the same crossing read +0.3 %.
 
-The last two came with int1's cm loop at 1.5 times its earlier scale (s 3.3 to 5.0), which
-carries the cascodes' extra 40 uA a side: more loop gain, and more base-sink current that
-follows the bias (design notes, crossings). Before that change pm_cm read 66.0 degrees and
-dead_state 0.84 us there. Two earlier findings were mended. ugf read -5.68 % at
-ff_cold_rc_high with the earlier bench's resting dac, and +4.49 and +4.77 % at ff_hot_1v7
-and ss_hot_rc_low with the dac toggling, before int1's cascode current and Cs changed
-(design notes, tuning loop). With the first cut's int2 sinks, dead_state gave no value at
-ff_hot_1v7 and ss_hot_rc_low, because int2's summing-node common mode rested 68 and 75 mV
-below vsum; int2's base sinks now run at one fifth of their first-cut current.
+The pm_cm and dead_state findings came with int1's cm loop at 1.5 times its earlier scale
+(s 3.3 to 5.0), which carries the cascodes' extra 40 uA a side: more loop gain, and more
+base-sink current that follows the bias (design notes, crossings). Before that change pm_cm
+read 66.0 degrees and dead_state 0.84 us there (schematic). pm_cmfb runs int1's OTA with
+its own compensation and int2's with its eight output units; until this commit the bench
+gave both OTAs the default values.
 
 ## Running
 
-Set-up on a fresh machine needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3
-and `signoff`; the make targets install numpy, matplotlib and pytest with pip first.
+Set-up on a fresh machine needs ngspice 45, Magic, netgen, KLayout, the sky130A kit under
+`$PDK_ROOT`, Python 3 with klayout.db (`$PYTHON_EXE` where set) and `signoff`; the make
+targets install numpy, matplotlib and pytest with pip first, and `.ci/run` installs the
+klayout package when no Python at hand has it.
 
 | command | what it does |
 |---|---|
 | `make` | the whole modulator on transistors at typical: ones and sine; a row that `signoff/pending` lists as not built does not stop it, any other open row or a failed run does |
-| `make test` | what CI runs: the measurement tests, `signoff/pending`, then `signoff run` |
+| `make layout` | build/gds/wt_int1.gds from `layout/wt_int1.py` |
+| `make test` | what CI runs: the layout, the measurement tests, `signoff/pending`, then `signoff run` on `signoff/wt_int1.toml` and on `signoff/waitune.toml` |
 | `make crossings` | each block's shortest bench at the crossings of `benches/crossings.toml` |
-| `make vth`, `make plot` | the headroom thresholds; doc/sine_tt.png from the last sign-off |
+| `make vth`, `make plot`, `make layout-plot` | the headroom thresholds; doc/sine_tt.png from the last sign-off; doc/wt_int1.png from the GDS |
 
 `.ci/run` (so `make test`) ran on a clean clone of commit 8481168 with an empty HOME,
 on a quiet machine with eight cores: 17.7 min of wall time and 124.8 CPU-minutes (user

@@ -815,7 +815,21 @@ The compensation was then retuned for the drawn load, one sweep of Rz (1.0 to 6.
 Cc (18.5 to 22 um) on the extracted netlist at tt and ff_cold. Rz 2.0 um and Cc 19.5 um
 give 57.9 to 66.6 degrees over the corners with GBW 69 MHz at ss_hot, above its 65 MHz
 target; Cc 20 um would give 60 degrees at ff_cold but GBW 64 MHz at ss_cold. int2 keeps
-its own values.
+its own values. The cmfb_loop bench now gives its int1 OTA these values and its int2 OTA
+int2's eight output units, as the levels have them: pm_cmfb 76.2 to 82.2 degrees (schematic).
+
+**The retuned compensation fails ugf at one crossing.** At ff_cold_rc_high (ff, 1.9 V,
+-20 C, res and cap high) ugf reads -18.8 % (make crossings, extracted; -21.0 % on the
+schematic), with x1 swinging 1 V peak to peak at the dac's 16 MHz and the summing nodes
+0.45 V apart, where int2's values gave +0.3 %. The OTA no longer holds its summing nodes
+through the dac's current steps there, and whether it recovers depends on Cc rather than
+Rz. One sweep on the extracted netlist at that crossing: Cc 18.5 um reads -0.1 to +0.5 %
+for Rz 2.0 to 2.75 um, Cc 18.75 um +0.2 % at Rz 2.75 but -66.5 % at Rz 2.0, and Cc 19 to
+20 um -17.6 to -22.2 %. Cc 18.5 um gives pm_ota 53.3 degrees at ff_cold, a sign-off corner,
+so Cc 19.5 um stays and the crossing is listed in `signoff/pending`. The cause to look at
+is the class-A output stage: its sinks are twenty units of the constant-gm bias, which is
+lowest at fast process with high resistance, against the tuned dac current of 94 uA a side
+at every corner.
 
 **The planted nulling-resistor fault is no longer caught.** It shortens wt_ota's default
 Rz, which int1's OTA no longer takes (it is drawn, with its own values), and int2's OTA
