@@ -19,51 +19,62 @@ capacitor ratio and the clock.
 ```
 
 The sign-off tool `signoff` is required to judge the design (`signoff help`). Only a
-run whose last line is SIGNOFF PASS is signed off; this design currently ends SIGNOFF
-OPEN, with every unmet or unbuilt item listed in `signoff/pending`.
+run whose last line is SIGNOFF PASS is signed off. The modulator (`signoff/waitune.toml`)
+currently ends SIGNOFF OPEN, with every unmet or unbuilt item listed in `signoff/pending`;
+the drawn first integrator (`signoff/wt_int1.toml`) ends SIGNOFF PASS.
 
 ## Results
 
-Every figure below is from the schematic (transistors, kit models, estimated wire loads);
-nothing is drawn or extracted yet. All come from the whole sign-off of commit 8481168
-(`.ci/run` on a clean clone, SIGNOFF OPEN), whose cells and benches this commit keeps;
-"run" names the bench of `signoff/waitune.toml`. The crossing figures are from
-`make crossings` runs of the same cells (see Crossings).
+The first integrator is drawn, and every bench that instantiates wt_int1 simulates its
+extracted netlist; the view column says which figures come from it. The other figures
+are from the schematic (transistors, kit models, estimated wire loads), because those
+benches build their circuit from the cells (gm_lin, the loop benches of the other blocks)
+or do not contain int1. All come from the whole sign-off of commit e3b5975 (`.ci/run` on
+a clean clone, SIGNOFF OPEN); "run" names the bench of `signoff/waitune.toml`.
 
-| row | limit | worst figure | at | range over corners or samples | run | status |
-|---|---|---|---|---|---|---|
-| sine_gain | -0.5 to +0.5 dB | +0.13 dB | tt | | sine | met |
-| ones_fraction | 0.61 to 0.64 | 0.629 | tt | 0.625 to 0.629 | ones | met |
-| ones_fraction_neg | 0.36 to 0.39 | 0.371 | tt | 0.371 to 0.375 | ones | met |
-| power | at most 5.4 mW | 5.34 mW | tt | vdd 5.19, vrefp 0.15, vcm 0.00 mW; vrefn absorbs 0.10 | ones | met |
-| pm_ota | at least 55 deg | 60.1 deg | ff_cold | 60.1 to 67.6 | ota_loop | met |
-| pm_cm | at least 55 deg | 64.8 deg | ss_hot | 64.8 to 73.6 | cm_loop | met |
-| pm_cmfb | at least 55 deg | 76.5 deg | ff_cold | 76.5 to 83.6 | cmfb_loop | met |
-| pm_vc_buffer | at least 55 deg | 64.4 deg | ff_cold | 64.4 to 73.9 | vc_buffer | met |
-| drain_loop_pm (project row) | at least 55 deg | 87.3 deg | ss_hot | 87.3 to 87.8 | drain_loop | met |
-| tune_loop_pm (project row) | at least 55 deg | 57.6 deg | ff_cold | 57.6 to 77.0 | tune_loop | met |
-| dac_settle_tau (project row) | at most 0.5 ns | 0.275 ns | ss_cold | 0.163 to 0.275 | dac_settle | met |
-| dead_state_recovery (project row) | at most 3 us | 1.97 us | ff_cold | 1.19 at ss_cold | dead_state | met |
-| startup | at most 50 us | 13.9 us | ss_cold | 4.03 to 13.9 | startup | met |
-| ugf | -4 to +4 % | +1.09 % | ss_cold | +0.09 to +1.09, dac toggling | ugf | met |
-| ugf_mismatch | -4 to +4 % | +2.98 % | ff_cold sample 4 | -1.83 to +2.98 (16 samples) | ugf | met |
-| gm_linearity | at most 0.5 % | 4.65 % | ff_cold | 1.98 to 4.65, dac idle | gm_lin | open |
-| gm_linearity_mismatch | at most 0.5 % | 6.24 % | ff_cold sample 8 | 1.79 to 6.24 (32 samples) | gm_lin | open |
-| noise | at most 70 uVrms | 153 uVrms | ff_cold, 85 C | 101 to 153; 123 at tt | noise | open |
-| sndr, model_agreement | | | | | | not built (model) |
-| logic_bench, logic_reset, flow_* | | | | | | not built (logic) |
+| row | limit | worst figure | at | range over corners or samples | run | view | status |
+|---|---|---|---|---|---|---|---|
+| sine_gain | -0.5 to +0.5 dB | +0.13 dB | tt | | sine | extracted int1 | met |
+| ones_fraction | 0.61 to 0.64 | 0.629 | tt | 0.625 to 0.629 | ones | extracted int1 | met |
+| ones_fraction_neg | 0.36 to 0.39 | 0.371 | tt | 0.371 at every corner | ones | extracted int1 | met |
+| power | at most 5.4 mW | 5.38 mW | tt | vdd 5.22, vrefp 0.15, vcm 0.00 mW; vrefn absorbs 0.10 | ones | extracted int1 | met |
+| pm_ota | at least 55 deg | 57.1 deg | ff_cold | 57.1 to 65.8 | ota_loop | extracted int1 (int2 schematic) | met |
+| pm_cm | at least 55 deg | 64.6 deg | ss_hot | 64.6 to 73.7 | cm_loop | extracted int1 | met |
+| pm_cmfb | at least 55 deg | 76.2 deg | ff_cold | 76.2 to 82.2 | cmfb_loop | schematic | met |
+| pm_vc_buffer | at least 55 deg | 64.4 deg | ff_cold | 64.4 to 73.9 | vc_buffer | schematic | met |
+| drain_loop_pm (project row) | at least 55 deg | 87.3 deg | ss_hot | 87.3 to 87.8 | drain_loop | schematic | met |
+| tune_loop_pm (project row) | at least 55 deg | 57.6 deg | ff_cold | 57.6 to 77.0 | tune_loop | schematic | met |
+| dac_settle_tau (project row) | at most 0.5 ns | 0.275 ns | ss_cold | 0.163 to 0.275 | dac_settle | schematic | met |
+| dead_state_recovery (project row) | at most 3 us | 1.69 us | ff_cold | 1.19 at ss_cold | dead_state | extracted int1 | met |
+| startup | at most 50 us | 14.8 us | ss_cold | 3.59 to 14.8 | startup | extracted int1 | met |
+| ugf | -4 to +4 % | +0.98 % | ss_cold | -0.94 to +0.98, dac toggling | ugf | extracted int1 | met |
+| ugf_mismatch | -4 to +4 % | -2.13 % | tt sample 6 | -2.13 to +2.10 (16 samples) | ugf | extracted int1 | met |
+| gm_linearity | at most 0.5 % | 4.65 % | ff_cold | 1.98 to 4.65, dac idle | gm_lin | schematic | open |
+| gm_linearity_mismatch | at most 0.5 % | 6.24 % | ff_cold sample 8 | 1.79 to 6.24 (32 samples) | gm_lin | schematic | open |
+| noise | at most 70 uVrms | 153 uVrms | ff_cold, 85 C | 101 to 153; 123 at tt | noise | extracted int1, an estimate from .noise | open |
+| sndr, model_agreement | | | | | | | not built (model) |
+| logic_bench, logic_reset, flow_* | | | | | | | not built (logic) |
 
-The planted fault (the OTA's nulling resistor at a tenth) is caught by pm_ota at every
-corner: 44.1 to 51.7 degrees in the same run. gm_lin judges the input cell with the dac
-lines idle; with the dac cell resting on the references the cell is far less linear
-(design notes, tuning loop). int1's larger cascode current and the lower Cs that closed
-the ugf rows cost noise: 138.7 uVrms at ff_cold in the sign-off before them (fa12a8d)
-against 153.4 now. The best figures of the attempts that were taken back (design notes,
-integration) were gm_linearity 0.69 to 1.14 % and noise 52 to 76 uVrms; they broke the
-power row, the tuning accuracy or the sign-off's run time.
+The drawn block's own configuration, `signoff/wt_int1.toml`, ended SIGNOFF PASS in the
+same run: DRC and LVS clean, 139,850 um2 (row area, at most 150,000), and 232 fF of wiring
+on each summing node (row summing_node_wiring, at most 680 fF, 5 % of C1; extracted).
+Its planted layout fault is caught by LVS. The circuit's planted fault, the OTA's nulling
+resistor at a tenth, is no longer caught: it changes wt_ota's default value, which only
+int2's OTA takes now that int1's OTA is drawn with its own, and int2's loop keeps 68
+degrees with it. It stays in as a listed miss in `signoff/pending`.
 
-doc/sine_tt.png, made by `make plot` (scripts/plot_sine.py) from the sine run of that
-sign-off, shows the states and a 64-sample average of the bit stream against the input.
+Against the last sign-off on the schematic (8481168) the extracted figures moved little:
+noise 101.5 to 152.9 against 101 to 153 uVrms, ugf -0.94 to +0.98 against +0.09 to
++1.09 %, pm_cm 64.6 to 73.7 against 64.8 to 73.6 degrees, power 5.38 against 5.34 mW.
+pm_ota needed int1's own compensation (design notes, layout). gm_lin judges the input
+cell with the dac lines idle; with the dac cell resting on the references the cell is far
+less linear (design notes, tuning loop). The best figures of the attempts that were taken
+back (design notes, integration) were gm_linearity 0.69 to 1.14 % and noise 52 to 76
+uVrms; they broke the power row, the tuning accuracy or the sign-off's run time.
+
+doc/sine_tt.png, made by `make plot` (scripts/plot_sine.py) from the sine run of the
+sign-off of 8481168 (schematic), shows the states and a 64-sample average of the bit
+stream against the input.
 
 ## Layout
 
@@ -139,7 +150,8 @@ rows are stacked in two columns of very different widths.
 | wt_comp | StrongARM with the k0 pair, NOR latch |
 | wt_retime | kit flop on the falling edge, matched line drivers |
 | wt_dacsw | four PMOS reference switches for one dac cell |
-| wt_int1, wt_int2, waitune | levels, included by the benches; wt_int2 holds the start-up pull on its summing nodes |
+| wt_int1 | the first integrator, drawn by `layout/wt_int1.py`; its schematic is what LVS matches |
+| wt_int2, waitune | levels, included by the benches; wt_int2 holds the start-up pull on its summing nodes |
 
 The return path is a folded cascode, not the level-shifted mirror first planned. The
 reasons are in `doc/design_notes.md`; the review of the plan is in
@@ -219,37 +231,43 @@ klayout package when no Python at hand has it.
 | `make crossings` | each block's shortest bench at the crossings of `benches/crossings.toml` |
 | `make vth`, `make plot`, `make layout-plot` | the headroom thresholds; doc/sine_tt.png from the last sign-off; doc/wt_int1.png from the GDS |
 
-`.ci/run` (so `make test`) ran on a clean clone of commit 8481168 with an empty HOME,
-on a quiet machine with eight cores: 17.7 min of wall time and 124.8 CPU-minutes (user
-7452 s, system 34 s, /usr/bin/time), exit 0, SIGNOFF OPEN. That is within the sign-off's
-budget of 150 CPU-minutes; on a 2-core machine the same work takes a little over an hour.
-Two earlier commits of the same session ran it the same way: 8ece3a9 in 15.8 min (112.8
-CPU-minutes) and fa12a8d in 17.5 min (122.6). The commits after 8481168 change only
-documents, `signoff/pending`'s wording and one comment line in wt_cmloop.
+`.ci/run` (so `make test`) ran on a clean clone of commit e3b5975 with an empty HOME, on a
+quiet machine with eight cores: 31.8 min of wall time and 123.8 CPU-minutes (user 7395 s,
+system 34 s, /usr/bin/time), exit 0, SIGNOFF PASS for wt_int1 and SIGNOFF OPEN for the
+modulator. That is within the sign-off's budget of 150 CPU-minutes; on a 2-core machine
+the same work takes about an hour. The sign-off runs at most four simulations at a time.
+The run before it, of commit 6a3a858 with eight at a time and the same figures, took
+23.6 min and 156.1 CPU-minutes (user 9320 s, system 47 s), over the budget: eight runs at
+a time cost each run about 14 % more CPU (design notes, simulation cost).
 
-Single runs at tt, timed eight at a time on the same machine with nothing else running
-(signoff sim, one bench a run, the cells of b9cd327 and the ugf bench of 8ece3a9), and the
-sign-off's run count:
+CPU time of each bench in the sign-off of e3b5975, from the start and end of each run's
+files (signoff runs one ngspice per run, on one thread):
 
 | bench | runs | CPU-minutes a run | CPU-minutes |
 |---|---|---|---|
-| gm_lin | 36 | 1.1 | about 39 |
-| ugf | 20 | 1.0 to 1.25 | about 25 (the whole bench took 25.0) |
-| ones | 4 | 4.3 | about 17 |
-| startup | 4 | 4.2 | about 17 |
-| sine | 1 | 4.1 | 4.1 |
-| tune_loop | 4 | 1.0 | about 4 |
-| noise, cm_loop, drain_loop | 4 each | 0.5 | about 6 |
-| dead_state | 2 | 1.2 | 2.4 |
-| dac_settle | 4 | 0.35 | 1.4 |
-| ota_loop, cmfb_loop, vc_buffer, fault | 4 each | under 0.03 | under 1 |
+| gm_lin | 36 | 0.88 | 31.7 |
+| ugf | 20 | 1.21 | 24.2 |
+| ones | 4 | 5.50 | 22.0 |
+| startup | 4 | 5.32 | 21.3 |
+| sine | 1 | 4.86 | 4.9 |
+| tune_loop | 4 | 0.88 | 3.5 |
+| ota_loop | 4 | 0.69 | 2.8 |
+| dead_state | 2 | 1.21 | 2.4 |
+| noise, cm_loop | 4 each | 0.55 | 4.4 |
+| drain_loop | 4 | 0.49 | 2.0 |
+| dac_settle | 4 | 0.30 | 1.2 |
+| cmfb_loop, vc_buffer | 4 each | under 0.02 | under 0.1 |
 
-The earlier estimate of about 240 CPU-minutes came from runs timed on a machine shared
-with up to 30 other simulations (design notes, simulation cost). `make` (ones and sine at
-tt) ran to completion on a clean clone of commit 459cd91 (the cells of 8481168) with an
-empty HOME in 4.6 min (8.8 CPU-minutes), leaving the rows not built yet open and exiting 0.
+The benches that instantiate the drawn wt_int1 cost more than on the schematic, because
+its extracted netlist has 105 transistors where the schematic evaluated about 55: ones
+took 5.5 CPU-minutes a run, against 4.3 in the last sign-off on the schematic. The planted
+faults, wt_int1's configuration, the layout and the tests take the rest. `make` (ones and sine at tt) ran to completion on a clean
+clone of commit 459cd91 (the cells of 8481168) with an empty HOME in 4.6 min (8.8
+CPU-minutes), leaving the rows not built yet open and exiting 0; it was not rerun on the
+drawn cell.
 
 ## Open items
 
-`signoff/pending` lists every row not met yet with its best figure, and every row, cell
-and planted fault not built yet. CI prints it.
+`signoff/pending` lists every row not met yet with its best figure, every crossing
+finding, the planted fault that is no longer caught, and every row, cell and planted
+fault not built yet. CI prints it.

@@ -945,3 +945,12 @@ drain_loop 0.5 each, dac_settle 0.35, the other benches under 0.1. Over the sign
 runs (four corners, the fixed-seed samples, the planted fault) that is about 110
 CPU-minutes. The earlier figures came from runs that shared the machine with up to 30
 other simulations. The whole sign-off's own figure is in the README.
+
+**The drawn first integrator took the sign-off over its budget.** The first whole sign-off
+with wt_int1 extracted (6a3a858, .ci/run on a clean clone, eight runs at a time) took
+156.1 CPU-minutes against 150. The benches that instantiate int1 ran longer (ones 7.9
+CPU-minutes a run there), and every run paid for sharing the machine: one gm_lin run at tt
+took 52 s of CPU alone, 54 s with four at a time and 61 s with eight. The sign-off now runs
+at most four at a time, and the same work took 123.8 CPU-minutes and 31.8 min (e3b5975),
+with the same figures.
+
