@@ -839,8 +839,8 @@ keeps 68 degrees with it (ota_loop, tt, schematic). It stays in as a listed miss
 against 59 s on the schematic, with 180 transistors in int1 against about 55 device
 evaluations (the schematic's m=8 and m=20 devices are evaluated once). Longer fingers on the
 top sources, cascodes, OTA sinks and drivers and the cm sinks brought int1 to 105
-transistors and the run to 85 s. Of the rest, the ten shorted dummies cost 9 s and the
-parasitic capacitors 5 s (one run each with them taken out of a copy of the netlist). The
+transistors and the run to 85 s. Of the rest, the ten shorted dummies cost about 9 s and
+the parasitic capacitors about 5 s (one run each with them taken out of a copy of the netlist). The
 dummies stay, because they keep the outer fingers' diffusion like the inner ones'. KLU,
 which the ugf, gm_lin, tune_loop, ota_loop and cm_loop decks now use, took the ugf run
 from 85 to 65 s with the same figure, and gave the same figures on the other four at tt.
