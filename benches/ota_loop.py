@@ -3,9 +3,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from waitune_meas.command_bench import cut_bench, report  # noqa: E402
+from waitune_meas.command_bench import main  # noqa: E402
 from waitune_meas.netlist import OTA_INPUT, ngspice_device, supply_devices  # noqa: E402
-from waitune_meas.waveform import MeasurementError  # noqa: E402
 
 DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "ota_loop.sp")
 FIGURES = ["pm_deg", "ugf_mhz", "a0_db", "gbw_mhz", "idd_ua"]
@@ -17,16 +16,6 @@ def ota_current(cells):
     return {"OTA_SUPPLY_CURRENT": " + ".join(terms)}
 
 
-def main():
-    try:
-        figures = cut_bench(DECK, "wt_int1", "wt_int1_otacut", OTA_INPUT, ("g1p", "g1n"),
-                            FIGURES, ota_current)
-    except (MeasurementError, OSError) as err:
-        print(f"ota_loop: {err}", file=sys.stderr)
-        return 1
-    report(figures)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main("ota_loop", DECK, "wt_int1", "wt_int1_otacut", OTA_INPUT, ("g1p", "g1n"),
+                  FIGURES, ota_current))

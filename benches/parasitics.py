@@ -3,17 +3,14 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from waitune_meas.command_bench import environment  # noqa: E402
 from waitune_meas.parasitics import cell, figures  # noqa: E402
 from waitune_meas.waveform import MeasurementError  # noqa: E402
 
 
 def main():
-    path = os.environ.get("SIGNOFF_NETLIST")
-    if not path:
-        print("parasitics: SIGNOFF_NETLIST is not set; signoff runs this bench", file=sys.stderr)
-        return 1
     try:
-        with open(path) as netlist:
+        with open(environment("SIGNOFF_NETLIST")) as netlist:
             values = figures(cell(netlist.read(), "wt_int1"))
     except (MeasurementError, OSError) as err:
         print(f"parasitics: {err}", file=sys.stderr)

@@ -3,6 +3,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from waitune_meas.netlist import Card, NetlistError, cut_gates, logical_lines, read_subckts, tokens
@@ -160,3 +161,14 @@ def cut_bench(template, cell, copy, cut, ports, names, replace=None):
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def main(name, *args, **kwargs):
+    """cut_bench's figures printed for signoff, or the failure on stderr; the exit status."""
+    try:
+        figures = cut_bench(*args, **kwargs)
+    except (MeasurementError, OSError) as err:
+        print(f"{name}: {err}", file=sys.stderr)
+        return 1
+    report(figures)
+    return 0
