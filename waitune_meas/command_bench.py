@@ -172,3 +172,57 @@ def main(name, *args, **kwargs):
         return 1
     report(figures)
     return 0
+
+
+# PLAIN BLOCK DECKS
+
+def corner_header(run):
+    """The corner's model lines: signoff's header for a command, or for a post script the
+    lines of the run's own deck ahead of its cells."""
+    path = Path(environment("SIGNOFF_HEADER"))
+    if path.is_file():
+        return path
+    deck = _read(Path(run) / "run.sp").splitlines()
+    marker = [k for k, line in enumerate(deck) if line.strip().lower() == ".include cells.spice"]
+    if not marker:
+        raise MeasurementError(f"{run}/run.sp has no '.include cells.spice' line")
+    header = Path(run) / "block_header.spice"
+    header.write_text("\n".join(deck[1:marker[0]]) + "\n")
+    return header
+
+
+def block_deck(template, run, header_path, netlist_path, control="", stem=None,
+               replace=None, drop=None):
+    """Write template into run with the header, the supplied cells and every other cell it
+    needs, and return its path. The template's own cell includes are dropped, and so are
+    the lines that match drop; each key of replace must occur once and is replaced; control
+    goes in before .end."""
+    header = _read(header_path)
+    supplied = read_subckts(_read(netlist_path))
+    root = Path(__file__).resolve().parents[1]
+    stem = stem or Path(template).stem
+
+    text = _read(template)
+    for word, new in (replace or {}).items():
+        if text.count(word) != 1:
+            raise MeasurementError(f"{template}: {word!r} occurs {text.count(word)} times, not once")
+        text = text.replace(word, new)
+    lines = [line for line in text.splitlines()
+             if not re.match(r"\s*\.include\s+\$ROOT/cells/", line, re.IGNORECASE)
+             and not (drop and re.search(drop, line, re.IGNORECASE))]
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if control:
+        if not lines or lines[-1].strip().lower() != ".end":
+            raise MeasurementError(f"{template}: no .end line to put the control section before")
+        lines = lines[:-1] + control.strip("\n").splitlines() + [".end"]
+    deck = "\n".join(lines)
+
+    needed = bench_cells(instance_models(deck), set(supplied), root / "cells", kit_root(header))
+    cells_path = Path(run) / f"{stem}_cells.spice"
+    cells_path.write_text("\n\n".join(subckt.text() for subckt in needed.values()) + "\n")
+    title, _, body = deck.partition("\n")
+    includes = [str(header_path), str(netlist_path), str(cells_path)]
+    deck_path = Path(run) / f"{stem}.sp"
+    deck_path.write_text("\n".join([title] + [f".include {path}" for path in includes] + [body]) + "\n")
+    return deck_path

@@ -1,0 +1,337 @@
+"""The model's parameters from block runs at the corner, and runs of the model in Icarus."""
+import math
+import time
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from waitune_meas.command_bench import block_deck, run_ngspice, read_figures
+from waitune_meas.waveform import MeasurementError, bits, read_wrdata
+
+ROOT = Path(__file__).resolve().parents[1]
+PERIOD = 31.25e-9
+FS = 1 / PERIOD
+BAND = 250e3
+
+# DESIGN
+# What the levels are built from, as the model states it: C1 is eight 29 um units a side,
+# C2 one 22 um unit; int1's cell spans the input range, int2's the x1 range.
+C1_UNITS = 8
+C2_UNITS = 1
+CELL_SPAN = {"int1": 0.5, "int2": 0.6}
+STATES = (("high", 0.5), ("low", -0.5))
+
+
+# FITS
+
+def fit_cell(volts, current, span):
+    """Cubic i(v) = c0 + c1 v + c2 v^2 + c3 v^3 whose derivative is the least-squares fit
+    of the measured dI/dV over |v| <= span; c0 then fits the current itself."""
+    volts = np.asarray(volts, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if volts.size != current.size or volts.size < 8:
+        raise MeasurementError("a cell fit needs at least 8 points of voltage and current")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(current))):
+        raise MeasurementError("non-finite points in a cell sweep")
+    if np.any(np.diff(volts) <= 0):
+        raise MeasurementError("cell sweep voltage is not rising")
+    inside = np.abs(volts) <= span + 1e-9
+    if inside.sum() < 8 or volts.min() > -span + 1e-6 or volts.max() < span - 1e-6:
+        raise MeasurementError(f"the sweep does not cover +-{span} V")
+    slope = np.gradient(current, volts)
+    b2, b1, b0 = np.polyfit(volts[inside], slope[inside], 2)
+    c1, c2, c3 = b0, b1 / 2, b2 / 3
+    c0 = np.mean(current[inside] - (c1 * volts[inside] + c2 * volts[inside] ** 2
+                                    + c3 * volts[inside] ** 3))
+    return np.array([c0, c1, c2, c3])
+
+
+def gm_error_pct(coefficients, span):
+    """Largest deviation of the fitted dI/dV from its value at zero over |v| <= span."""
+    _, c1, c2, c3 = coefficients
+    volts = np.linspace(-span, span, 201)
+    return 100 * float(np.max(np.abs((2 * c2 * volts + 3 * c3 * volts ** 2) / c1)))
+
+
+def slope_at_zero(volts, values, half_width):
+    """Least-squares slope of values over |v| <= half_width."""
+    volts = np.asarray(volts, dtype=float)
+    values = np.asarray(values, dtype=float)
+    inside = np.abs(volts) <= half_width + 1e-12
+    if inside.sum() < 3:
+        raise MeasurementError(f"fewer than 3 points within +-{half_width} V")
+    return float(np.polyfit(volts[inside], values[inside], 1)[0])
+
+
+def saturated_swing(values):
+    """The smaller of the two ends of an overdriven sweep, as a magnitude."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 3 or values[0] * values[-1] >= 0:
+        raise MeasurementError("the overdriven sweep does not reach both polarities")
+    return float(min(abs(values[0]), abs(values[-1])))
+
+
+def trip(inputs, decisions, window=0.01):
+    """Input where a rising ramp turns the comparator over, and the sense of that change
+    (+1 when a higher input gives a one). Near the threshold the decision may flicker; the
+    threshold is the middle of the span between the last decision of the start's kind and
+    the first of the end's kind, which must be narrower than window."""
+    inputs = np.asarray(inputs, dtype=float)
+    decisions = np.asarray(decisions, dtype=int)
+    if inputs.size != decisions.size or inputs.size < 3 or np.any(np.diff(inputs) <= 0):
+        raise MeasurementError("a threshold search needs a rising ramp of at least 3 decisions")
+    if decisions[0] == decisions[-1]:
+        raise MeasurementError("the comparator did not turn over within the ramp")
+    last_start = np.flatnonzero(decisions == decisions[0]).max()
+    first_end = np.flatnonzero(decisions == decisions[-1]).min()
+    low, high = inputs[min(last_start, first_end)], inputs[max(last_start, first_end)]
+    if high - low > window:
+        raise MeasurementError(f"the comparator flickers over {1e3 * (high - low):.1f} mV of input")
+    sense = 1 if decisions[-1] == 1 else -1
+    return 0.5 * (low + high), sense
+
+
+# BLOCK RUNS
+
+def blocks_control(tuned_dvc=None):
+    """Control section of model_blocks.sp. With no tuned value the tuning loop runs first.
+    The dac path is timed last, in a short transient at the tuned value."""
+    lines = [".control", "set num_threads=1",
+             "save v(vc2) v(vc1) v(l1p) v(l1n) v(l2p) v(l2n)"]
+    if tuned_dvc is None:
+        lines += ["tran 1n 4.5u 0 1n",
+                  "meas tran vc2t avg v(vc2) from=4u to=4.5u",
+                  "meas tran vc1t avg v(vc1) from=4u to=4.5u",
+                  "let dvct = vc2t - vc1t"]
+    else:
+        lines += [f"let dvct = {tuned_dvc:.6f}"]
+    lines += ['echo "dvc_tuned_v = $&dvct"', "alterparam track=0", "alterparam dvc = $&dvct"]
+    for name, volts in STATES:
+        lines += [f"alterparam dac={volts}", "reset", "dc vd -0.6 0.6 0.02",
+                  "let i1 = i(vsp) - i(vsn)", "let i2 = i(vs2p) - i(vs2n)",
+                  f"wrdata cells_{name}.txt i1 i2"]
+    lines += [f"alterparam dac={STATES[0][1]}", "reset",
+              "dc vsd -0.02 0.02 0.005",
+              "let i1 = i(vsp) - i(vsn)", "let i2 = i(vs2p) - i(vs2n)",
+              "wrdata summing.txt i1 i2",
+              "dc vod -0.0004 0.0004 0.0001",
+              "let o1 = v(o1p) - v(o1n)", "let o2 = v(o2p) - v(o2n)",
+              "wrdata otas.txt o1 o2",
+              "dc vod -0.02 0.02 0.04",
+              "let o1 = v(o1p) - v(o1n)", "let o2 = v(o2p) - v(o2n)",
+              "wrdata otas_overdriven.txt o1 o2",
+              "ac lin 1 10meg 10meg",
+              "let i1 = i(vsp) - i(vsn)", "let i2 = i(vs2p) - i(vs2n)",
+              "let p1 = ph(i1)", "let p2 = ph(i2)",
+              "let cu1 = mag(i(vcu1))/(2*pi*10e6)", "let cu2 = mag(i(vcu2))/(2*pi*10e6)",
+              "let g1r = real(i1)", "let g2r = real(i2)",
+              'echo "phase1 = $&p1"', 'echo "phase2 = $&p2"',
+              'echo "real1 = $&g1r"', 'echo "real2 = $&g2r"',
+              'echo "unit_c1_f = $&cu1"', 'echo "unit_c2_f = $&cu2"',
+              "alterparam toggle=2n", "reset", "tran 0.1n 0.3u 0 0.2n"]
+    for k, edge in enumerate((6, 7)):
+        start = 15.675e-9 + edge * PERIOD
+        for line in ("1", "2"):
+            lines += [f"meas tran cross{line}_{k} when v(l{line}p)=v(l{line}n) cross=1 "
+                      f"from={start:.6e} to={start + 10e-9:.6e}",
+                      f"let delay{line}_{k} = (cross{line}_{k} - {start:.6e})*1e9",
+                      f'echo "line{line}_delay_{k}_ns = $&delay{line}_{k}"']
+    lines += [".endc"]
+    return "\n".join(lines) + "\n"
+
+
+COMPARATOR_CONTROL = """.control
+set num_threads=1
+save v(q) v(x) v(kp)
+tran 0.1n 18.76u 0 0.5n
+wrdata comparator.txt v(q) v(x) v(kp)
+.endc
+"""
+
+
+def comparator_parameters(run, vdd):
+    """Threshold step k0 and offset of the comparator, both referred to x2, and its sense,
+    from the two ramps of model_comparator.sp."""
+    time, wave = read_wrdata(Path(run) / "comparator.txt", ["q", "x", "kp"])
+    thresholds = {}
+    senses = set()
+    for state, first in ((1, 1), (-1, 301)):
+        edges = np.arange(first, first + 299) * PERIOD
+        inputs = np.interp(edges, time, wave["x"])
+        lines = np.interp(edges, time, wave["kp"])
+        if np.any(np.abs(lines - (1.2 + 0.25 * state)) > 0.02):
+            raise MeasurementError(f"k0 lines not in the {state:+d} state over its ramp")
+        decisions = bits(time, wave["q"], first * PERIOD + 14e-9, PERIOD, 299, vdd / 2)
+        thresholds[state], sense = trip(inputs, decisions)
+        senses.add(sense)
+    if len(senses) != 1:
+        raise MeasurementError("the comparator's sense differs between the two dac states")
+    return {"k0_v": 0.5 * (thresholds[1] - thresholds[-1]),
+            "offset_v": -0.5 * (thresholds[1] + thresholds[-1]),
+            "sense": senses.pop()}
+
+
+def block_parameters(run, output):
+    """Model parameters from the files and figures that model_blocks.sp left in run."""
+    names = ["dvc_tuned_v", "phase1", "phase2", "real1", "real2", "unit_c1_f", "unit_c2_f"]
+    names += [f"line{line}_delay_{k}_ns" for line in "12" for k in "01"]
+    figures = read_figures(output, names)
+    cells = {}
+    for name, _ in STATES:
+        volts, wave = read_wrdata(Path(run) / f"cells_{name}.txt", ["i1", "i2"])
+        cells[name] = {block: fit_cell(volts, wave[column], CELL_SPAN[block])
+                       for block, column in (("int1", "i1"), ("int2", "i2"))}
+
+    # x rises with the input of each cell
+    parameters = {}
+    for block in ("int1", "int2"):
+        gains = [cells[name][block][1] for name, _ in STATES]
+        if gains[0] * gains[1] <= 0:
+            raise MeasurementError(f"{block}: the cell's gain changes sign with the dac state")
+        orientation = math.copysign(1, gains[0])
+        parameters[block] = {name: orientation * cells[name][block] for name, _ in STATES}
+        parameters[block + "_orientation"] = orientation
+
+    volts, wave = read_wrdata(Path(run) / "summing.txt", ["i1", "i2"])
+    conductance = {"int1": abs(slope_at_zero(volts, wave["i1"], 0.02)),
+                   "int2": abs(slope_at_zero(volts, wave["i2"], 0.02))}
+    volts, wave = read_wrdata(Path(run) / "otas.txt", ["o1", "o2"])
+    gain = {"int1": slope_at_zero(volts, wave["o1"], 4e-4),
+            "int2": slope_at_zero(volts, wave["o2"], 4e-4)}
+    for block in gain:
+        if gain[block] <= 1:
+            raise MeasurementError(f"{block} OTA gain {gain[block]:.3g} at zero input")
+    volts, wave = read_wrdata(Path(run) / "otas_overdriven.txt", ["o1", "o2"])
+    swing = {"int1": saturated_swing(wave["o1"]), "int2": saturated_swing(wave["o2"])}
+
+    # delays: the line's crossing after the falling edge, and the return path's phase at
+    # 10 MHz against the cell's dc sign
+    fold = {}
+    for block, line in (("int1", "1"), ("int2", "2")):
+        sign = 1 if figures[f"real{line}"] * parameters[block + "_orientation"] > 0 else -1
+        phase = figures[f"phase{line}"] if sign > 0 else figures[f"phase{line}"] - math.pi
+        phase = (phase + math.pi) % (2 * math.pi) - math.pi
+        fold[block] = -phase / (2 * math.pi * 10e6)
+        if not 0 <= fold[block] < 10e-9:
+            raise MeasurementError(f"{block}: return path delay {fold[block]:.3g} s out of range")
+    line_delay = {block: 1e-9 * 0.5 * (figures[f"line{line}_delay_0_ns"] + figures[f"line{line}_delay_1_ns"])
+                  for block, line in (("int1", "1"), ("int2", "2"))}
+
+    parameters.update({
+        "dvc_tuned_v": figures["dvc_tuned_v"],
+        "c1": C1_UNITS * figures["unit_c1_f"], "c2": C2_UNITS * figures["unit_c2_f"],
+        "leak1": conductance["int1"] / gain["int1"], "leak2": conductance["int2"] / gain["int2"],
+        "gain1": gain["int1"], "gain2": gain["int2"],
+        "swing1": swing["int1"], "swing2": swing["int2"],
+        "line_delay1": line_delay["int1"], "line_delay2": line_delay["int2"],
+        "fold_delay1": fold["int1"], "fold_delay2": fold["int2"],
+    })
+    return parameters
+
+
+def run_blocks(run, header, netlist, tuned_dvc=None, noise=True):
+    """Every block run the model needs, at the corner of header; the parameters."""
+    run = Path(run)
+    deck = block_deck(ROOT / "benches" / "model_blocks.sp", run, header, netlist,
+                      blocks_control(tuned_dvc))
+    parameters = block_parameters(run, timed(run_ngspice, deck, run / "model_blocks.log"))
+    deck = block_deck(ROOT / "benches" / "model_comparator.sp", run, header, netlist,
+                      COMPARATOR_CONTROL)
+    timed(run_ngspice, deck, run / "model_comparator.log")
+    parameters.update(comparator_parameters(run, vdd_of(header)))
+    if noise:
+        deck = block_deck(ROOT / "benches" / "noise.sp", run, header, netlist, stem="model_noise",
+                          replace=noise_at(parameters["dvc_tuned_v"]), drop=NOISE_DIAGNOSTICS)
+        output = timed(run_ngspice, deck, run / "model_noise.log")
+        parameters["vn"] = 1e-6 * read_figures(output, ["vn_uvrms"])["vn_uvrms"]
+    else:
+        parameters["vn"] = 0.0
+    return parameters
+
+
+# The noise bench's deck, held at the tuned value found here in place of its own tuning
+# transient. Its headroom lines probe the schematic's inner nets, which an extracted
+# first integrator does not have, so they are left out.
+NOISE_DIAGNOSTICS = r"^\s*(let|echo)\s.*(xint1\.|headroom)"
+
+
+def noise_at(dvc):
+    return {"tran 1n 4.5u 0 1n\n": "",
+            "meas tran vc2t avg v(vc2) from=4u to=4.5u\n": "",
+            "meas tran vc1t avg v(vc1) from=4u to=4.5u\n": "",
+            "let dvct = vc2t - vc1t\n": f"let dvct = {dvc:.6f}\n"}
+
+
+def timed(function, deck, log):
+    begin = time.time()
+    output = function(deck, log)
+    print(f"block run {deck.stem}: {time.time() - begin:.1f} s", flush=True)
+    return output
+
+
+def vdd_of(header):
+    for line in Path(header).read_text().splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) == 3 and words[0].lower() == ".param" and words[1].lower() == "vdd":
+            return float(words[2])
+    raise MeasurementError(f"{header}: no .param vdd line")
+
+
+# MODEL RUNS
+
+def plusargs(parameters):
+    """Plusargs of waitune_model for the parameters."""
+    args = {}
+    for block, prefix in (("int1", "cell1"), ("int2", "cell2")):
+        low, high = parameters[block]["low"], parameters[block]["high"]
+        for k in range(4):
+            args[f"{prefix}_{k}"] = low[k]
+            args[f"{prefix}_{k + 4}"] = high[k]
+    args.update({
+        "c1": parameters["c1"], "c2": parameters["c2"],
+        "leak1": parameters["leak1"], "leak2": parameters["leak2"],
+        "swing1": parameters["swing1"], "swing2": parameters["swing2"],
+        "k0": parameters["k0_v"], "offset": parameters["offset_v"],
+        "sense": parameters["sense"],
+        "delay1": parameters["line_delay1"] + parameters["fold_delay1"],
+        "delay2": parameters["line_delay2"] + parameters["fold_delay2"],
+        "vn": parameters["vn"], "band": BAND, "fs": FS,
+    })
+    return [f"+{name}={value:.9g}" for name, value in args.items()]
+
+
+def compile_model(run):
+    """The model, its testbench and the logic, compiled by Icarus into run."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise MeasurementError("Icarus Verilog (iverilog, vvp) is not on PATH")
+    target = Path(run) / "model.vvp"
+    sources = [ROOT / "model" / "waitune_model.sv", ROOT / "model" / "model_tb.sv",
+               ROOT / "rtl" / "waitune_logic.sv"]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(target)] + [str(s) for s in sources],
+                            text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise MeasurementError(f"iverilog failed: {result.stdout.strip()}")
+    return target
+
+
+def run_model(run, parameters, stimulus, stem):
+    """One run of the model; its printed swings and its bit stream (0 and 1)."""
+    run = Path(run)
+    vvp = run / "model.vvp"
+    if not vvp.is_file():
+        vvp = compile_model(run)
+    bits_path = run / f"{stem}_bits.txt"
+    args = plusargs(parameters) + [f"+{name}={value}" for name, value in stimulus.items()]
+    args.append(f"+bits={bits_path}")
+    result = subprocess.run(["vvp", "-n", str(vvp)] + args, cwd=run, text=True,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    (run / f"{stem}.log").write_text(result.stdout)
+    if result.returncode != 0 or "error" in result.stdout.lower():
+        raise MeasurementError(f"the model run failed, see {run / (stem + '.log')}")
+    figures = read_figures(result.stdout, ["x1_peak_v", "x2_peak_v", "x1_rms_v", "x2_rms_v", "cycles"])
+    stream = np.array([int(word) for word in bits_path.read_text().split()])
+    if stream.size != int(figures["cycles"]):
+        raise MeasurementError(f"{bits_path}: {stream.size} bits for {int(figures['cycles'])} cycles")
+    return figures, stream
