@@ -12,8 +12,8 @@ vc2 vc2 0 0.27
 ib1 vddb ib1 5u
 ib2 vddb ib2 5u
 
-* INT1, with its own compensation as wt_int1 has it
-xota1 s1p s1n x1p x1n vocm1 ib1 vdd 0 wt_ota cc_w=19.5 cc_l=19.5 rz_l=2.0
+* INT1, with the default compensation as wt_int1 has it
+xota1 s1p s1n x1p x1n vocm1 ib1 vdd 0 wt_ota
 rb1p s1p vsum 1e9
 rb1n s1n vsum 1e9
 xc1p x1p s1n sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=8
@@ -24,8 +24,8 @@ xq1 vdrain vdrain x1p x1n vc1 vc2 0 wt_quad w=2 l=8
 xq2 vdrain vdrain x1p x1n vc1 vc2 0 wt_quad w=2 l=8
 xq3 vdrain vdrain x1p x1n vc1 vc2 0 wt_quad w=2 l=8
 
-* INT2
-xota2 s2p s2n x2p x2n vocm2 ib2 vdd 0 wt_ota no=8
+* INT2, with its own compensation and output units as wt_int2 has them
+xota2 s2p s2n x2p x2n vocm2 ib2 vdd 0 wt_ota cc_w=18.5 cc_l=18.5 rz_l=2.75 no=8
 rb2p s2p vsum 1e9
 rb2n s2n vsum 1e9
 xc2p x2p s2n sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -59,7 +59,7 @@ vddb vddb 0 {vdd}
 vsum2 vsum2 0 0.85
 vocm2 vocm2 0 0.85
 ibint2 vddb ibint2 5u
-xota2 g2p g2n x2p x2n vocm2 ibint2 vdd2 0 wt_ota no=8
+xota2 g2p g2n x2p x2n vocm2 ibint2 vdd2 0 wt_ota cc_w=18.5 cc_l=18.5 rz_l=2.75 no=8
 vt2p g2p s2p dc 0 ac 1
 vt2n g2n s2n dc 0 ac 1 180
 it2p 0 s2p dc 0 ac 0

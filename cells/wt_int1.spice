@@ -12,8 +12,9 @@ xf da db s1n s1p vtop vgc vdd vss wt_fold wt=571 wc=127
 xcm s1p s1n s1p s1n vsum vbn ibc vdd vss wt_cmloop s=5.0
 
 * INTEGRATOR
-* compensation for the drawn load: with int2's Rz and Cc the extracted loop had 50 deg at ff_cold
-xota s1p s1n x1p x1n vocm ibo vdd vss wt_ota cc_w=19.5 cc_l=19.5 rz_l=2.0
+* the OTA's default compensation is set for the drawn load, where int2's Rz and Cc left
+* the extracted loop 50 deg at ff_cold
+xota s1p s1n x1p x1n vocm ibo vdd vss wt_ota
 * C1 = G1/(2 pi f_u1) = 13.6 pF a side, top plates on the summing nodes
 xc1p0 s1n x1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xc1p1 s1n x1p sky130_fd_pr__cap_mim_m3_1 w=29 l=29

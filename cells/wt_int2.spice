@@ -12,8 +12,9 @@ xf da db s2n s2p vtop vgc vdd vss wt_fold wt=92 wc=18
 xcm s2p s2n s2p s2n vsum vbn ibc vdd vss wt_cmloop s=1.2 kb=0.2
 
 * INTEGRATOR, b1 = 0.75 from x1 and b2 = 0.375 from the dac
-* 40 uA output sinks, against about 24 uA of peak int2 current through C2
-xota s2p s2n x2p x2n vocm ibo vdd vss wt_ota no=8
+* 40 uA output sinks, against about 24 uA of peak int2 current through C2, and its own
+* Rz (3.7 kohm) and Cc (0.7 pF), since the defaults are set for the drawn int1
+xota s2p s2n x2p x2n vocm ibo vdd vss wt_ota cc_w=18.5 cc_l=18.5 rz_l=2.75 no=8
 * C2 = 1.0 pF a side
 xc2p x2p s2n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc2n x2n s2p sky130_fd_pr__cap_mim_m3_1 w=22 l=22

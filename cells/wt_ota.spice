@@ -1,4 +1,4 @@
-.subckt wt_ota inp inn outp outn vocm ib vdd vss cc_w=18.5 cc_l=18.5 rz_l=2.75 no=20
+.subckt wt_ota inp inn outp outn vocm ib vdd vss cc_w=19.5 cc_l=19.5 rz_l=2.0 no=20
 
 * BIAS
 * ib termination, 5 uA unit device
@@ -32,11 +32,11 @@ xm7 outp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 xm8 outn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={no}
 
 * COMPENSATION
-* Rz (3.7 kohm, about 6/gm of the driver) moves the zero into the left half
+* Rz (2.85 kohm, about 5/gm of the driver) moves the zero into the left half
 * plane, near the output pole that the int1 load sets.
 xrzp o1n zero_p vss sky130_fd_pr__res_high_po_0p35 l={rz_l}
 xrzn o1p zero_n vss sky130_fd_pr__res_high_po_0p35 l={rz_l}
-* Miller cap, 0.7 pF for GBW above 65 MHz at ss_hot
+* Miller cap, 0.77 pF for GBW above 65 MHz at ss_hot (69 MHz in the drawn int1)
 xccp zero_p outp sky130_fd_pr__cap_mim_m3_1 w={cc_w} l={cc_l}
 xccn zero_n outn sky130_fd_pr__cap_mim_m3_1 w={cc_w} l={cc_l}
 

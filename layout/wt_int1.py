@@ -3,6 +3,8 @@ import sys
 
 import klayout.db as db
 
+from schematic import sizes
+
 # LAYERS
 L = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -441,6 +443,8 @@ def rows(d):
     n, p = "n", "p"
     cascode = 127 / 4          # wc = 127 um, four fingers a side
     top_source = 571 / 8       # wt = 571 um, eight fingers a side
+    ota = sizes("wt_int1", "xota", "wt_ota", ["cc_w", "cc_l", "rz_l", "no"])
+    sink = 4 * ota["no"]       # no units of 4 um
     return [
         # INPUT AND DAC CELLS
         Row(d, p, "vss").add(quad("inp", "inn")),
@@ -490,8 +494,8 @@ def rows(d):
             fingers(n, 16, 1, "ota_cmtail", "ibo", "vss", lvt=False),
             fingers(n, 4, 0.5, "ota_cmfb", "ota_sense", "ota_cmtail"),
             fingers(n, 4, 0.5, "ota_cmref", "vocm", "ota_cmtail"),
-            fingers(n, 80, 1, "x1p", "ibo", "vss", 2, lvt=False),
-            fingers(n, 80, 1, "x1n", "ibo", "vss", 2, lvt=False)),
+            fingers(n, sink, 1, "x1p", "ibo", "vss", 2, lvt=False),
+            fingers(n, sink, 1, "x1n", "ibo", "vss", 2, lvt=False)),
         Row(d, n, "vdd").add(
             fingers(p, 4, 1, "ota_pbias", "ota_pbias", "vdd"),
             fingers(p, 8, 1, "ota_o1n", "ota_cmfb", "vdd"),
@@ -502,9 +506,11 @@ def rows(d):
             fingers(p, 8, 1, "ota_cmref", "ota_cmref", "vdd"),
             fingers(p, 100, 0.3, "x1p", "ota_o1n", "vdd", 2, lvt=False),
             fingers(p, 100, 0.3, "x1n", "ota_o1p", "vdd", 2, lvt=False)),
-        Row(d).add(res(0.35, 2.0, "ota_zero_p", "ota_o1n"), res(0.35, 2.0, "ota_zero_n", "ota_o1p"),
+        Row(d).add(res(0.35, ota["rz_l"], "ota_zero_p", "ota_o1n"),
+                   res(0.35, ota["rz_l"], "ota_zero_n", "ota_o1p"),
                    serpentine(0.35, 300, 7, "x1p", "ota_sense"), serpentine(0.35, 300, 7, "x1n", "ota_sense")),
-        Row(d).add(cap(19.5, 19.5, "ota_zero_p", "x1p"), cap(19.5, 19.5, "ota_zero_n", "x1n"),
+        Row(d).add(cap(ota["cc_w"], ota["cc_l"], "ota_zero_p", "x1p"),
+                   cap(ota["cc_w"], ota["cc_l"], "ota_zero_n", "x1n"),
                    cap(7, 7, "x1p", "ota_sense"), cap(7, 7, "x1n", "ota_sense")),
     ]
 

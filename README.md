@@ -59,9 +59,11 @@ The drawn block's own configuration, `signoff/wt_int1.toml`, ended SIGNOFF PASS 
 same run: DRC and LVS clean, 139,850 um2 (row area, at most 150,000), and 232 fF of wiring
 on each summing node (row summing_node_wiring, at most 680 fF, 5 % of C1; extracted).
 Its planted layout fault is caught by LVS. The circuit's planted fault, the OTA's nulling
-resistor at a tenth, is no longer caught: it changes wt_ota's default value, which only
-int2's OTA takes now that int1's OTA is drawn with its own, and int2's loop keeps 68
-degrees with it. It stays in as a listed miss in `signoff/pending`.
+resistor at a tenth, was not caught in that run, because only int2's OTA took wt_ota's
+default value. The defaults are now int1's values and the layout reads them from the
+schematic, so the fault reaches the drawn int1, where pm_ota falls to 44.3 degrees at
+ff_cold and 46.9 at tt (ota_loop on a patched copy, extracted). It has not been through a
+whole sign-off since.
 
 Against the last sign-off on the schematic (8481168) the extracted figures moved little:
 noise 101.5 to 152.9 against 101 to 153 uVrms, ugf -0.94 to +0.98 against +0.09 to
@@ -80,10 +82,12 @@ stream against the input.
 
 The first integrator is drawn: `layout/wt_int1.py` (klayout.db, run by `make layout`)
 places and wires the kit's devices from their layers and writes build/gds/wt_int1.gds,
-which is built, never committed. `signoff/wt_int1.toml` judges the drawn block: zero DRC
-errors in the kit's KLayout deck and in Magic's full rules, an LVS match by Magic and
-netgen, the extraction, its own row and its planted fault. Every bench that instantiates
-wt_int1 then simulates the extracted netlist (capacitance only, as Magic extracts it).
+which is built, never committed. The OTA's compensation and output sinks are drawn with the
+sizes of the schematic (int1's xota over wt_ota's defaults), so one edit changes both.
+`signoff/wt_int1.toml` judges the drawn block: zero DRC errors in the kit's KLayout deck
+and in Magic's full rules, an LVS match by Magic and netgen, the extraction, its own row
+and its planted fault. Every bench that instantiates wt_int1 then simulates the extracted
+netlist (capacitance only, as Magic extracts it).
 
 ![wt_int1 layout](doc/wt_int1.png)
 
@@ -269,5 +273,4 @@ drawn cell.
 ## Open items
 
 `signoff/pending` lists every row not met yet with its best figure, every crossing
-finding, the planted fault that is no longer caught, and every row, cell and planted
-fault not built yet. CI prints it.
+finding, and every row, cell and planted fault not built yet. CI prints it.

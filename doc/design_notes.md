@@ -835,6 +835,32 @@ at every corner.
 Rz, which int1's OTA no longer takes (it is drawn, with its own values), and int2's OTA
 keeps 68 degrees with it (ota_loop, tt, schematic). It stays in as a listed miss.
 
+**The layout now takes the OTA's sizes from the schematic.** The drawn compensation was
+typed into the layout script as numbers, so an edit of the schematic did not reach the
+GDS, and the planted fault reached no drawn device. wt_ota's defaults are now int1's
+values (Cc 19.5 um, Rz 2.0 um, 20 output units), which int1 takes, and int2 and the bench
+OTAs state their own (int2: Cc 18.5 um, Rz 2.75 um, 8 units). Every instance keeps exactly
+the values it had. The layout script reads cc_w, cc_l, rz_l and no from int1's xota line
+over wt_ota's defaults, and stops with an error on a missing file, instance or parameter,
+or a value that is not a plain number. The GDS drawn this way equals the one drawn before,
+shape for shape on every layer, and the drawn block's own configuration still ends
+SIGNOFF PASS.
+
+The planted fault now cuts the default Rz to 0.2 um, which takes it from 2.85 to 0.95 kohm
+at tt (the contact heads dominate), and its build redraws the layout. The drawn int1 then
+carries the short resistor, which the extraction keeps (l = 0.2, LVS matches):
+
+| pm_ota, extracted int1 | tt | ff_cold |
+|---|---|---|
+| as drawn | 61.4 deg at 85.8 MHz | 57.1 deg at 102.7 MHz |
+| planted fault | 46.9 deg at 64.0 MHz | 44.3 deg at 79.0 MHz |
+
+The figures are from `signoff sim` of ota_loop on a patched copy and on a clean one, each
+with its own `make layout`. int2's loop reads 81.3 degrees at tt and 80.2 at ff_cold in
+both. The whole sign-off has not been run with the fault. Note that at 0.2 um the two
+contact heads of each Rz come 0.04 um apart on li and 0.10 um apart on metal 1, so the
+faulted layout also breaks li.3 and m1.2 (two errors each in the kit's KLayout deck).
+
 **The extracted netlist cost 43 to 90 % more simulation time.** A ugf run at tt took 110 s
 against 59 s on the schematic, with 180 transistors in int1 against about 55 device
 evaluations (the schematic's m=8 and m=20 devices are evaluated once). Longer fingers on the
