@@ -4,7 +4,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SHELL := bash
 
-.PHONY: all deps layout layout-plot modulator test pytest signoff pending vth plot crossings
+.PHONY: all deps layout layout-plot modulator flow test pytest signoff pending vth plot crossings
 
 all: modulator
 
@@ -24,6 +24,10 @@ modulator: deps layout
 	mkdir -p build
 	signoff sim $(CONFIG) ones sine --corner tt --out build/modulator | tee build/modulator.log; \
 		$(PYTHON) scripts/main_job.py build/modulator.log signoff/pending $${PIPESTATUS[0]}
+
+# the logic through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 # what CI runs
 test: deps layout pytest pending signoff
