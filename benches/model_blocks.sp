@@ -19,21 +19,20 @@ xbias vc1ref vsum vcm2 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vbn vdd 0 wt_bias
 xvc1 vc1ref vc1 ib2 vdd 0 wt_vcbuf
 xvc2 vc2drv vc2 ib3 vdd 0 wt_vcbuf
 xtune vrefp vrefn vc1 vc2 phi1 phi2 vsum vc2ref vtop vgc vat vbn ib6 ib7 ib8 vdd 0 wt_tune
-* the tuning loop drives the VC2 buffer first, then the tuned value holds it
-.param track=1 dvc=0.2
-bdrv vc2drv 0 v = {track}*v(vc2ref) + (1-{track})*(v(vc1)+{dvc})
+* the tuning run's value holds the VC2 buffer; the tuning loop still sets vtop and vgc
+.param dvc=0.2
+bdrv vc2drv 0 v = v(vc1) + {dvc}
 rload4 ib4 0 100k
 rload5 ib5 0 100k
 
 * CELL INPUTS
-* vd drives int1's input cell and int2's x1 cell, dac sets the resting dac state of both
-.param dac=0.5
+* vd drives int1's input cell and int2's x1 cell, vdac sets the resting dac state of both
 vd dif 0 dc 0 ac 1
 einp inps vcm dif 0 0.5
 einn inns vcm dif 0 -0.5
 rip inps inp 100
 rin inns inn 100
-vdac dacs 0 {dac}
+vdac dacs 0 0.5
 edp dacp vcm dacs 0 0.5
 edn dacn vcm dacs 0 -0.5
 vsd sumd 0 0
@@ -63,8 +62,8 @@ bsum2n sum2n 0 v = v(vsum) - 0.5*v(sumd)
 vod otad 0 0
 bo1p g1p 0 v = v(vsum) + 0.5*v(otad)
 bo1n g1n 0 v = v(vsum) - 0.5*v(otad)
-xota1 g1p g1n o1p o1n vcm ib0 vdd 0 wt_ota cc_w=19.5 cc_l=19.5 rz_l=2.0
-xota2 g1p g1n o2p o2n vcm2 ib1 vdd 0 wt_ota no=8
+xota1 g1p g1n o1p o1n vcm ib0 vdd 0 wt_ota
+xota2 g1p g1n o2p o2n vcm2 ib1 vdd 0 wt_ota cc_w=18.5 cc_l=18.5 rz_l=2.75 no=8
 
 * INTEGRATING CAPACITORS, one unit of each
 vcap capd 0 dc 0 ac 1
@@ -74,9 +73,7 @@ vcu1 cap1 0 0
 vcu2 cap2 0 0
 
 * DAC PATH, retiming flop to the int1 and int2 dac lines with their quad loads
-* The comparator stand-in toggles only in the timing run, from toggle on.
-.param toggle=1
-vq qs 0 pulse(0 {vdd} {toggle} 100p 100p 31.15n 62.5n)
+vq qs 0 pulse(0 {vdd} 2n 100p 100p 31.15n 62.5n)
 rq qs q 1k
 xretime q clk dout doutb vdd 0 wt_retime
 xsw1 dout doutb vrefp vrefn l1p l1n vdd 0 wt_dacsw
@@ -88,6 +85,6 @@ xl2 la lb l1n l1p vc1 vc2 0 wt_quad w=16 l=8
 xl3 la lb l2n l2p vc1 vc2 0 wt_quad w=2 l=8
 xl4 la lb l2n l2p vc1 vc2 0 wt_quad w=2 l=8
 
-* The tuning loop starts near mid-range; from a clamp it needs up to 5 us (ss_hot).
-.ic v(vc2ref)=0.29
+* No KLU here: with it, the dc sweeps of the cells with the dac resting need gmin
+* stepping at most points and take three times as long.
 .end

@@ -95,42 +95,32 @@ def trip(inputs, decisions, window=0.01):
 
 # BLOCK RUNS
 
-def blocks_control(tuned_dvc=None):
-    """Control section of model_blocks.sp. With no tuned value the tuning loop runs first.
-    The dac path is timed last, in a short transient at the tuned value."""
+def blocks_control():
+    """Control section of model_blocks.sp. Both dac states are one nested sweep, and the dac
+    path is timed last in a short transient; a reset would cost more than the analyses."""
     lines = [".control", "set num_threads=1",
-             "save v(vc2) v(vc1) v(l1p) v(l1n) v(l2p) v(l2n)"]
-    if tuned_dvc is None:
-        lines += ["tran 1n 4.5u 0 1n",
-                  "meas tran vc2t avg v(vc2) from=4u to=4.5u",
-                  "meas tran vc1t avg v(vc1) from=4u to=4.5u",
-                  "let dvct = vc2t - vc1t"]
-    else:
-        lines += [f"let dvct = {tuned_dvc:.6f}"]
-    lines += ['echo "dvc_tuned_v = $&dvct"', "alterparam track=0", "alterparam dvc = $&dvct"]
-    for name, volts in STATES:
-        lines += [f"alterparam dac={volts}", "reset", "dc vd -0.6 0.6 0.02",
-                  "let i1 = i(vsp) - i(vsn)", "let i2 = i(vs2p) - i(vs2n)",
-                  f"wrdata cells_{name}.txt i1 i2"]
-    lines += [f"alterparam dac={STATES[0][1]}", "reset",
-              "dc vsd -0.02 0.02 0.005",
-              "let i1 = i(vsp) - i(vsn)", "let i2 = i(vs2p) - i(vs2n)",
-              "wrdata summing.txt i1 i2",
-              "dc vod -0.0004 0.0004 0.0001",
-              "let o1 = v(o1p) - v(o1n)", "let o2 = v(o2p) - v(o2n)",
-              "wrdata otas.txt o1 o2",
-              "dc vod -0.02 0.02 0.04",
-              "let o1 = v(o1p) - v(o1n)", "let o2 = v(o2p) - v(o2n)",
-              "wrdata otas_overdriven.txt o1 o2",
-              "ac lin 1 10meg 10meg",
-              "let i1 = i(vsp) - i(vsn)", "let i2 = i(vs2p) - i(vs2n)",
-              "let p1 = ph(i1)", "let p2 = ph(i2)",
-              "let cu1 = mag(i(vcu1))/(2*pi*10e6)", "let cu2 = mag(i(vcu2))/(2*pi*10e6)",
-              "let g1r = real(i1)", "let g2r = real(i2)",
-              'echo "phase1 = $&p1"', 'echo "phase2 = $&p2"',
-              'echo "real1 = $&g1r"', 'echo "real2 = $&g2r"',
-              'echo "unit_c1_f = $&cu1"', 'echo "unit_c2_f = $&cu2"',
-              "alterparam toggle=2n", "reset", "tran 0.1n 0.3u 0 0.2n"]
+             "dc vd -0.6 0.6 0.02 vdac -0.5 0.5 1",
+             "let i1 = i(vsp) - i(vsn)", "let i2 = i(vs2p) - i(vs2n)",
+             "wrdata cells.txt i1 i2",
+             "dc vsd -0.02 0.02 0.005",
+             "let i1 = i(vsp) - i(vsn)", "let i2 = i(vs2p) - i(vs2n)",
+             "wrdata summing.txt i1 i2",
+             "dc vod -0.0004 0.0004 0.0001",
+             "let o1 = v(o1p) - v(o1n)", "let o2 = v(o2p) - v(o2n)",
+             "wrdata otas.txt o1 o2",
+             "dc vod -0.02 0.02 0.02",
+             "let o1 = v(o1p) - v(o1n)", "let o2 = v(o2p) - v(o2n)",
+             "wrdata otas_overdriven.txt o1 o2",
+             "ac lin 1 10meg 10meg",
+             "let i1 = i(vsp) - i(vsn)", "let i2 = i(vs2p) - i(vs2n)",
+             "let p1 = ph(i1)", "let p2 = ph(i2)",
+             "let cu1 = mag(i(vcu1))/(2*pi*10e6)", "let cu2 = mag(i(vcu2))/(2*pi*10e6)",
+             "let g1r = real(i1)", "let g2r = real(i2)",
+             'echo "phase1 = $&p1"', 'echo "phase2 = $&p2"',
+             'echo "real1 = $&g1r"', 'echo "real2 = $&g2r"',
+             'echo "unit_c1_f = $&cu1"', 'echo "unit_c2_f = $&cu2"',
+             "save v(l1p) v(l1n) v(l2p) v(l2n)",
+             "tran 0.1n 0.26u 0 0.5n"]
     for k, edge in enumerate((6, 7)):
         start = 15.675e-9 + edge * PERIOD
         for line in ("1", "2"):
@@ -175,13 +165,14 @@ def comparator_parameters(run, vdd):
 
 def block_parameters(run, output):
     """Model parameters from the files and figures that model_blocks.sp left in run."""
-    names = ["dvc_tuned_v", "phase1", "phase2", "real1", "real2", "unit_c1_f", "unit_c2_f"]
+    names = ["phase1", "phase2", "real1", "real2", "unit_c1_f", "unit_c2_f"]
     names += [f"line{line}_delay_{k}_ns" for line in "12" for k in "01"]
     figures = read_figures(output, names)
     cells = {}
-    for name, _ in STATES:
-        volts, wave = read_wrdata(Path(run) / f"cells_{name}.txt", ["i1", "i2"])
-        cells[name] = {block: fit_cell(volts, wave[column], CELL_SPAN[block])
+    volts, wave = read_wrdata(Path(run) / "cells.txt", ["i1", "i2"], sweeps=2)
+    for (name, _), half in zip(sorted(STATES, key=lambda state: state[1]), (0, 1)):
+        points = slice(half * volts.size // 2, (half + 1) * volts.size // 2)
+        cells[name] = {block: fit_cell(volts[points], wave[column][points], CELL_SPAN[block])
                        for block, column in (("int1", "i1"), ("int2", "i2"))}
 
     # x rises with the input of each cell
@@ -220,7 +211,6 @@ def block_parameters(run, output):
                   for block, line in (("int1", "1"), ("int2", "2"))}
 
     parameters.update({
-        "dvc_tuned_v": figures["dvc_tuned_v"],
         "c1": C1_UNITS * figures["unit_c1_f"], "c2": C2_UNITS * figures["unit_c2_f"],
         "leak1": conductance["int1"] / gain["int1"], "leak2": conductance["int2"] / gain["int2"],
         "gain1": gain["int1"], "gain2": gain["int2"],
@@ -232,11 +222,17 @@ def block_parameters(run, output):
 
 
 def run_blocks(run, header, netlist, tuned_dvc=None, noise=True):
-    """Every block run the model needs, at the corner of header; the parameters."""
+    """Every block run the model needs, at the corner of header; the parameters. With no
+    tuned value given, a tuning run finds it first."""
     run = Path(run)
+    if tuned_dvc is None:
+        deck = block_deck(ROOT / "benches" / "model_tuning.sp", run, header, netlist)
+        output = timed(run_ngspice, deck, run / "model_tuning.log")
+        tuned_dvc = read_figures(output, ["dvc_tuned_v"])["dvc_tuned_v"]
     deck = block_deck(ROOT / "benches" / "model_blocks.sp", run, header, netlist,
-                      blocks_control(tuned_dvc))
+                      blocks_control(), replace={".param dvc=0.2\n": f".param dvc={tuned_dvc:.6f}\n"})
     parameters = block_parameters(run, timed(run_ngspice, deck, run / "model_blocks.log"))
+    parameters["dvc_tuned_v"] = tuned_dvc
     deck = block_deck(ROOT / "benches" / "model_comparator.sp", run, header, netlist,
                       COMPARATOR_CONTROL)
     timed(run_ngspice, deck, run / "model_comparator.log")

@@ -8,8 +8,9 @@ class MeasurementError(RuntimeError):
     pass
 
 
-def read_wrdata(path, names):
-    """Columns of a wrdata file: time, then one vector per name, in order."""
+def read_wrdata(path, names, sweeps=1):
+    """Columns of a wrdata file: time, then one vector per name, in order. A nested dc
+    sweep gives sweeps equal blocks, each with the same rising scale."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as err:
@@ -23,8 +24,11 @@ def read_wrdata(path, names):
     for k in range(1, len(names)):
         if not np.array_equal(data[:, 2 * k], time):
             raise MeasurementError(f"{path}: time columns disagree")
-    if np.any(np.diff(time) < 0):
-        raise MeasurementError(f"{path}: time is not monotonic")
+    if time.size % sweeps:
+        raise MeasurementError(f"{path}: {time.size} rows do not split into {sweeps} sweeps")
+    blocks = time.reshape(sweeps, -1)
+    if np.any(np.diff(blocks, axis=1) < 0) or np.any(blocks != blocks[0]):
+        raise MeasurementError(f"{path}: the scale is not {sweeps} equal rising sweeps")
     return time, {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
 
 
