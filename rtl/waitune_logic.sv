@@ -8,13 +8,40 @@ module waitune_logic (
     output logic       line_p,   // enable of the driver that puts vrefp on dacp
     output logic       line_n,   // enable of the driver that puts vrefp on dacn
     output logic       busy,
-    output logic [8:0] count     // ones of the last window, held until the next start
+    output logic [8:0] count     // ones of the last window, held until the next one ends
 );
 
-    localparam int SETTLE = 32;
-    localparam int WINDOW = 256;
+    // The two parts are kept apart so that synthesis can write the retiming flop as its
+    // own netlist for the analog top and the counter as its own for the bit-count check.
+    waitune_retime retime (
+        .clk    (clk),
+        .rst    (rst),
+        .q      (q),
+        .dout   (dout),
+        .line_p (line_p),
+        .line_n (line_n)
+    );
 
-    // RETIMING ON THE FALLING EDGE
+    waitune_selftest selftest (
+        .clk   (clk),
+        .rst   (rst),
+        .start (start),
+        .dout  (dout),
+        .busy  (busy),
+        .count (count)
+    );
+
+endmodule
+
+module waitune_retime (
+    input  logic clk,
+    input  logic rst,
+    input  logic q,
+    output logic dout,
+    output logic line_p,
+    output logic line_n
+);
+
     // The comparator resolves after the rising edge, so the falling edge fixes the loop
     // delay at half a period whatever the comparator's resolution time.
     logic bit_q;
@@ -28,7 +55,20 @@ module waitune_logic (
     assign line_p = bit_q;
     assign line_n = ~bit_q;
 
-    // SELF-TEST COUNTER
+endmodule
+
+module waitune_selftest (
+    input  logic       clk,
+    input  logic       rst,
+    input  logic       start,
+    input  logic       dout,
+    output logic       busy,
+    output logic [8:0] count
+);
+
+    localparam int SETTLE = 32;
+    localparam int WINDOW = 256;
+
     logic       settling;
     logic [8:0] cycles;
     logic [8:0] ones;
