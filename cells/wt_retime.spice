@@ -1,13 +1,14 @@
 * wt_retime: falling-edge retiming flop with matched complementary drivers
 .subckt wt_retime d clk q qb vdd vss wp=48 wn=24
 
-* FLOP ON THE FALLING EDGE
-xck clk vss vss vdd vdd clkn sky130_fd_sc_hd__clkinv_1
-xff clkn d vss vss vdd vdd qf qfn sky130_fd_sc_hd__dfxbp_1
+* FLOP ON THE FALLING EDGE, synthesised from waitune_retime
+* rst is tied to vss because the analog top has no reset port. The flop's dout is the
+* same net as its line_p, so dout is left on a node of its own (qd).
+xff clk vss d qd qf qfn vdd vss wt_retime_flop
 
 * EDGE ALIGNMENT
-* The flop's Q_N lags Q by one inverter. The weak cross-coupled pair pulls the
-* two split nodes through together, so q and qb cross within about 30 ps.
+* qfn lags qf by one inverter. The weak cross-coupled pair pulls the
+* two split nodes through together, so q and qb cross within about 60 ps at tt.
 xsa qf vss vss vdd vdd na sky130_fd_sc_hd__inv_2
 xsb qfn vss vss vdd vdd nb sky130_fd_sc_hd__inv_2
 xka na vss vss vdd vdd nb sky130_fd_sc_hd__inv_1
