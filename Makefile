@@ -4,7 +4,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SHELL := bash
 
-.PHONY: all deps layout layout-plot modulator test pytest signoff pending vth plot crossings
+.PHONY: all deps layout layout-plot logic retime-cell modulator test pytest signoff pending vth plot crossings
 
 all: modulator
 
@@ -17,16 +17,45 @@ layout:
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/wt_int1.py build/gds/wt_int1.gds
 
+# LOGIC
+# waitune_logic synthesised on sky130hd, its reset test and self-checking bench, and the
+# self-test counter that the ones bench runs in Icarus
+PDK_ROOT ?= /opt/pdk
+LOGIC := build/logic
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+RETIME_SOURCE := waitune_retime, synthesised by scripts/synth_logic.tcl
+
+logic: $(LOGIC)/ones_counter.vvp
+	$(PYTHON) scripts/gates_spice.py $(LOGIC)/waitune_logic.v waitune_retime wt_retime_flop \
+		$(LOGIC)/wt_retime_flop.spice --source "$(RETIME_SOURCE)"
+	@diff -u cells/wt_retime_flop.spice $(LOGIC)/wt_retime_flop.spice || \
+		{ echo "cells/wt_retime_flop.spice differs from the synthesised flop: make retime-cell"; exit 1; }
+	signoff sim $(CONFIG) logic_reset logic_bench --out $(LOGIC)/sim | tee $(LOGIC)/sim.log; \
+		$(PYTHON) scripts/main_job.py $(LOGIC)/sim.log signoff/pending $${PIPESTATUS[0]}
+
+$(LOGIC)/waitune_logic.v: rtl/waitune_logic.sv scripts/synth_logic.tcl
+	mkdir -p $(LOGIC)
+	LOGIC_OUT=$(LOGIC) yosys -q -l $(LOGIC)/yosys.log -c scripts/synth_logic.tcl
+
+$(LOGIC)/ones_counter.vvp: benches/ones_counter.v $(LOGIC)/waitune_logic.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s ones_counter -o $@ $^ \
+		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
+# cells/wt_retime_flop.spice, the retiming flop of wt_retime, after a change to the RTL
+retime-cell: $(LOGIC)/waitune_logic.v
+	$(PYTHON) scripts/gates_spice.py $< waitune_retime wt_retime_flop cells/wt_retime_flop.spice \
+		--source "$(RETIME_SOURCE)"
+
 # whole modulator on transistors at typical
 # A row that signoff/pending lists as not built yet does not stop this job; any other
 # open row, or a run that fails, does.
-modulator: deps layout
+modulator: deps layout $(LOGIC)/ones_counter.vvp
 	mkdir -p build
 	signoff sim $(CONFIG) ones sine --corner tt --out build/modulator | tee build/modulator.log; \
 		$(PYTHON) scripts/main_job.py build/modulator.log signoff/pending $${PIPESTATUS[0]}
 
 # what CI runs
-test: deps layout pytest pending signoff
+test: deps layout logic pytest pending signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

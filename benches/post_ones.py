@@ -5,8 +5,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from waitune_meas.waveform import (average, bits, drawn_power, fraction_of_ones,  # noqa: E402
-                                   read_wrdata, source_power)
+from waitune_meas.waveform import (MeasurementError, average, bits, drawn_power,  # noqa: E402
+                                   fraction_of_ones, read_wrdata, source_power)
 
 PERIOD = 31.25e-9
 SETTLE, COUNT = 32, 256
@@ -15,6 +15,9 @@ NEGATIVE_START = 10e-6                       # input steps here
 VREFP, VREFN, VCM = 1.45, 0.95, 1.20         # the bench's sources
 
 NAMES = ["dout", "idd", "irefp", "irefn", "icm", "x1p", "x1n", "x2p", "x2n", "s1p", "s1n"]
+COUNTER_BITS = 9
+COUNTER_NAMES = (["busy_pos", "busy_neg"] + [f"pos{bit}" for bit in reversed(range(COUNTER_BITS))]
+                 + [f"neg{bit}" for bit in reversed(range(COUNTER_BITS))])
 
 
 def main():
@@ -23,11 +26,13 @@ def main():
     time, wave = read_wrdata(os.path.join(run, "ones.txt"), NAMES)
 
     windows = {}
+    streams = {}
     for name, start in (("pos", POSITIVE_START), ("neg", NEGATIVE_START)):
         first = start + SETTLE * PERIOD
         stream = bits(time, wave["dout"], first, PERIOD, COUNT, vdd / 2)
         print(f"fraction_{name} = {fraction_of_ones(stream):.5f}")
         windows[name] = (first, first + COUNT * PERIOD)
+        streams[name] = stream
 
     sources = {"vdd": (vdd, "idd"), "vrefp": (VREFP, "irefp"), "vrefn": (VREFN, "irefn"),
                "vcm": (VCM, "icm")}
@@ -50,6 +55,34 @@ def main():
         square = np.mean([average(time, diff ** 2, *w) for w in windows.values()])
         print(f"{name}_rms_v = {np.sqrt(square):.4f}")
     print(f"sum1_cm_ripple_mv = {1e3 * (sum_cm.max() - sum_cm.min()):.3f}")
+
+    counter_counts(run, streams)
+
+
+def counter_counts(run, streams):
+    """The self-test counter's count of each window, against the bench's own count of the
+    same bits. Each copy's busy must rise on the edge before its window and fall on the
+    window's last counted edge, so that it counted exactly the bench's bits."""
+    time, wave = read_wrdata(os.path.join(run, "counts.txt"), COUNTER_NAMES)
+
+    def level(name, at):
+        return int(bits(time, wave[name], at, PERIOD, 1, 0.5)[0])
+
+    errors = []
+    for name, start in (("pos", POSITIVE_START), ("neg", NEGATIVE_START)):
+        last = start + (SETTLE + COUNT - 1) * PERIOD
+        around = [start - 1.5 * PERIOD, start - 0.5 * PERIOD, last - 0.5 * PERIOD,
+                  last + 0.5 * PERIOD]
+        busy = [level(f"busy_{name}", at) for at in around]
+        if busy != [0, 1, 1, 0]:
+            raise MeasurementError(f"counter {name}: busy reads {busy} around its window, "
+                                   "not [0, 1, 1, 0]")
+        word = "".join(str(level(f"{name}{bit}", last + 0.5 * PERIOD))
+                       for bit in reversed(range(COUNTER_BITS)))
+        count = int(word, 2)
+        print(f"counter_{name} = {count}")
+        errors.append(abs(count - int(np.sum(streams[name]))))
+    print(f"count_error = {max(errors)}")
 
 
 if __name__ == "__main__":

@@ -756,6 +756,35 @@ is not sized yet.
 **ngspice time step.** A second `tran` with a smaller step than the first failed on a clock
 edge with "timestep too small". Every `tran` of a deck uses the same step.
 
+## Logic
+
+**Synthesis could not check its own netlist.** After mapping, `check -assert` reported
+every output of every kit cell as undriven, because yosys knew the cells only by name.
+The synthesis script now reads the typical Liberty as a cell library before the RTL.
+
+**The flop's reset went onto a power-domain cell.** ABC mapped the synchronous reset in
+front of the retiming flop onto lpflow_isobufsrc_1, an isolation buffer meant for
+switched supplies. The lpflow and probe cells are excluded in dfflibmap and ABC, as the
+kit's own flow excludes them, and the reset is now a nor2b_1.
+
+**One counter cannot count both ones windows.** The ones bench's windows abut: the
+negative window settles from the edge after the positive window's last counted edge.
+The counter needs an idle edge to take start, so a second window on the same counter
+began one cycle late and would have ended after the run. The ones bench runs two copies
+of the synthesised counter, and each takes start on the edge before its window.
+
+**Two ports on one net.** In the synthesised retiming flop dout and line_p are one net.
+The SPICE generator keeps both ports and ties them with a 0 V source, so wt_retime
+connects dout to a node of its own (tying both ports to one node would short the
+source).
+
+**The synthesised flop moved the line skew.** With the flop from synthesis (clkinv_1,
+nor2b_1, dfxtp_1 and a clkinv_1 for line_n) in place of the hand-placed clkinv_1 and
+dfxbp_1, dac_settle read the same tau_ns (0.199 ns at tt, 0.275 ns at ss_cold). The
+crossing skew of the line drivers went from 45.6 to 58.5 ps at tt and from 59.9 to
+80.0 ps at ss_cold, because line_n now comes from a clkinv_1 on Q rather than from the
+flop's own Q_N stage. No row judges the skew.
+
 ## Layout
 
 `layout/wt_int1.py` draws the first integrator from the kit's layers with klayout.db. The
@@ -954,3 +983,12 @@ took 52 s of CPU alone, 54 s with four at a time and 61 s with eight. The sign-o
 at most four at a time, and the same work took 123.8 CPU-minutes and 31.8 min (e3b5975),
 with the same figures.
 
+**The counter in Icarus doubles the cost of the ones run.** With the self-test counter
+run through d_cosim, a 3 us cut of the ones deck at tt, run alone in ngspice, took
+110.5 s of CPU against 55.8 s without it, and its time points went from 16,457 to 29,150.
+A single adc_bridge with no Icarus behind it cost 87 to 94 s, on the clock or on dout
+alike, so most of the cost is XSPICE's coupling of an analog node to an event node and
+not the gate-level simulation. The extra points are small steps spread over the whole
+cycle. Zero gate delays in Icarus (98.7 s) and 1 ps bridge delays, the least the bridge
+takes (99.1 s), left the number of points unchanged. The whole ones run at tt took 10.9 CPU-minutes with the
+counter, against 5.5 in the sign-off of e3b5975.
