@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from waitune_meas.logic import read_count
+from waitune_meas.logic import read_count, run, simulate
 from waitune_meas.waveform import MeasurementError
 
 POST_ONES = Path(__file__).resolve().parent.parent / "benches" / "post_ones.py"
@@ -38,6 +38,20 @@ def test_count_is_read():
 def test_missing_or_garbled_count_fails(output):
     with pytest.raises(MeasurementError):
         read_count(output, "failures")
+
+
+# TOOL RUNS
+
+def test_failed_or_missing_tool_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        run(["false"], tmp_path / "false.log")
+    with pytest.raises(MeasurementError):
+        run(["no_such_simulator_here"], tmp_path / "missing.log")
+
+
+def test_missing_source_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        simulate("bench", [tmp_path / "no_bench.sv"], tmp_path)
 
 
 # SELF-TEST COUNTER OF THE ONES BENCH
