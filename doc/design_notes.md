@@ -1016,5 +1016,8 @@ A single adc_bridge with no Icarus behind it cost 87 to 94 s, on the clock or on
 alike, so most of the cost is XSPICE's coupling of an analog node to an event node and
 not the gate-level simulation. The extra points are small steps spread over the whole
 cycle. Zero gate delays in Icarus (98.7 s) and 1 ps bridge delays, the least the bridge
-takes (99.1 s), left the number of points unchanged. The whole ones run at tt took 10.9 CPU-minutes with the
-counter, against 5.5 in the sign-off of e3b5975.
+takes (99.1 s), left the number of points unchanged. The whole ones run at tt took 11.2 CPU-minutes with
+the counter and 5.5 without it (the same deck in ngspice alone, 188,539 against 104,937
+points), which adds about 23 CPU-minutes to a sign-off over four corners. With the
+changed time steps the positive window read 161 ones against 160, one bit of the loop's
+rounding.
