@@ -770,7 +770,7 @@ kit's own flow excludes them, and the reset is now a nor2b_1.
 **One counter cannot count both ones windows.** The ones bench's windows abut: the
 negative window settles from the edge after the positive window's last counted edge.
 The counter needs an idle edge to take start, so a second window on the same counter
-began one cycle late and would have ended after the run. The ones bench runs two copies
+would begin one cycle late and end after the run. The ones bench runs two copies
 of the synthesised counter, and each takes start on the edge before its window.
 
 **Two ports on one net.** In the synthesised retiming flop dout and line_p are one net.
@@ -782,8 +782,8 @@ source).
 nor2b_1, dfxtp_1 and a clkinv_1 for line_n) in place of the hand-placed clkinv_1 and
 dfxbp_1, dac_settle read the same tau_ns (0.199 ns at tt, 0.275 ns at ss_cold). The
 crossing skew of the line drivers went from 45.6 to 58.5 ps at tt and from 59.9 to
-80.0 ps at ss_cold, because line_n now comes from a clkinv_1 on Q rather than from the
-flop's own Q_N stage. No row judges the skew.
+80.0 ps at ss_cold. line_n now comes from a clkinv_1 on Q rather than from the flop's
+own Q_N stage, the likely cause, which was not traced further. No row judges the skew.
 
 ## Layout
 
