@@ -52,7 +52,9 @@ aclevel [dbusyp dbusyn dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 d
 set num_threads=1
 save v(dout) i(vdd) i(vrp) i(vrn) i(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.s1p) v(xdut.s1n)
 save v(busyp) v(busyn) v(p8) v(p7) v(p6) v(p5) v(p4) v(p3) v(p2) v(p1) v(p0) v(n8) v(n7) v(n6) v(n5) v(n4) v(n3) v(n2) v(n1) v(n0)
+save v(xdut.vc1) v(xdut.vc2)
 tran 0.1n 19u 0 0.5n
+wrdata tuning.txt v(xdut.vc1) v(xdut.vc2)
 wrdata ones.txt v(dout) i(vdd) i(vrp) i(vrn) i(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.s1p) v(xdut.s1n)
 wrdata counts.txt v(busyp) v(busyn) v(p8) v(p7) v(p6) v(p5) v(p4) v(p3) v(p2) v(p1) v(p0) v(n8) v(n7) v(n6) v(n5) v(n4) v(n3) v(n2) v(n1) v(n0)
 .endc

@@ -5,6 +5,9 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from waitune_meas.command_bench import corner_header  # noqa: E402
+from waitune_meas.loop_model import (combined_swings, run_blocks, run_model,  # noqa: E402
+                                     swing_errors, tuned_from_run)
 from waitune_meas.waveform import (MeasurementError, average, bits, drawn_power,  # noqa: E402
                                    fraction_of_ones, read_wrdata, source_power)
 
@@ -48,15 +51,39 @@ def main():
     x1 = wave["x1p"][inside] - wave["x1n"][inside]
     x2 = wave["x2p"][inside] - wave["x2n"][inside]
     sum_cm = 0.5 * (wave["s1p"][inside] + wave["s1n"][inside])
-    print(f"x1_peak_v = {np.max(np.abs(x1)):.4f}")
-    print(f"x2_peak_v = {np.max(np.abs(x2)):.4f}")
+    swings = {"x1_peak_v": np.max(np.abs(x1)), "x2_peak_v": np.max(np.abs(x2))}
     for name in ("x1", "x2"):
         diff = wave[name + "p"] - wave[name + "n"]
         square = np.mean([average(time, diff ** 2, *w) for w in windows.values()])
-        print(f"{name}_rms_v = {np.sqrt(square):.4f}")
+        swings[f"{name}_rms_v"] = np.sqrt(square)
+    for name, value in swings.items():
+        print(f"{name} = {value:.4f}")
     print(f"sum1_cm_ripple_mv = {1e3 * (sum_cm.max() - sum_cm.min()):.3f}")
 
     counter_counts(run, streams)
+    model_comparison(run, streams, swings, windows)
+
+
+def model_comparison(run, streams, swings, windows):
+    """The model at this corner, with parameters from block runs of its own at the run's
+    tuned value and no noise, since the transistors are silent in a transient."""
+    tuned = tuned_from_run(os.path.join(run, "tuning.txt"), *windows["pos"])
+    parameters = run_blocks(run, corner_header(run), os.path.join(run, "cells.spice"),
+                            tuned_dvc=tuned, noise=False)
+    runs = {}
+    for name, level in (("pos", 0.25), ("neg", -0.25)):
+        stimulus = {"level": level, "settle": round(SETTLE + POSITIVE_START / PERIOD), "cycles": COUNT}
+        runs[name] = run_model(run, parameters, stimulus, f"model_{name}")
+        print(f"model_fraction_{name} = {fraction_of_ones(runs[name][1]):.5f}")
+    delta = abs(fraction_of_ones(runs["pos"][1]) - fraction_of_ones(streams["pos"]))
+    print(f"model_delta = {delta:.5f}")
+
+    model = combined_swings([figures for figures, _ in runs.values()])
+    errors = swing_errors(model, swings)
+    for name in errors:
+        print(f"model_{name} = {model[name]:.4f}")
+        print(f"swing_error_{name[:-2]}_pct = {errors[name]:.2f}")
+    print(f"swing_error_pct = {max(errors.values()):.2f}")
 
 
 def counter_counts(run, streams):

@@ -5,6 +5,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from waitune_meas.command_bench import corner_header  # noqa: E402
+from waitune_meas.loop_model import run_blocks, run_model, swing_errors, tuned_from_run  # noqa: E402
 from waitune_meas.waveform import average, bits, gain_db, read_wrdata  # noqa: E402
 
 PERIOD = 31.25e-9
@@ -26,12 +28,27 @@ def main():
     inside = (time >= FIRST) & (time <= FIRST + COUNT * PERIOD)
     x1 = wave["x1p"][inside] - wave["x1n"][inside]
     x2 = wave["x2p"][inside] - wave["x2n"][inside]
-    print(f"x1_peak_v = {np.max(np.abs(x1)):.4f}")
-    print(f"x2_peak_v = {np.max(np.abs(x2)):.4f}")
+    swings = {"x1_peak_v": np.max(np.abs(x1)), "x2_peak_v": np.max(np.abs(x2))}
     window = (FIRST, FIRST + COUNT * PERIOD)
     for name in ("x1", "x2"):
         diff = wave[name + "p"] - wave[name + "n"]
-        print(f"{name}_rms_v = {np.sqrt(average(time, diff ** 2, *window)):.4f}")
+        swings[f"{name}_rms_v"] = np.sqrt(average(time, diff ** 2, *window))
+    for name, value in swings.items():
+        print(f"{name} = {value:.4f}")
+
+    # the model on the same tone and record, parameters from its own block runs at the
+    # run's tuned value, no noise
+    tuned = tuned_from_run(os.path.join(run, "tuning.txt"), *window)
+    parameters = run_blocks(run, corner_header(run), os.path.join(run, "cells.spice"),
+                            tuned_dvc=tuned, noise=False)
+    stimulus = {"amplitude": AMPLITUDE, "frequency": TONE, "settle": round(FIRST / PERIOD),
+                "cycles": COUNT}
+    model, _ = run_model(run, parameters, stimulus, "model_tone")
+    errors = swing_errors(model, swings)
+    for name in errors:
+        print(f"model_{name} = {model[name]:.4f}")
+        print(f"swing_error_{name[:-2]}_pct = {errors[name]:.2f}")
+    print(f"swing_error_pct = {max(errors.values()):.2f}")
 
 
 if __name__ == "__main__":

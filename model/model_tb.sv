@@ -7,7 +7,7 @@ module model_tb;
     integer cycles, settle, file;
     string bits_path;
 
-    logic clk = 1'b0;
+    logic clk = 1'b1;   // rising edges at whole periods, as in the transistor benches
     logic rst = 1'b1;
     logic q, dout, line_p, line_n, busy;
     logic [8:0] count;
@@ -35,13 +35,13 @@ module model_tb;
     end
 
     // CLOCK AND INPUT
-    // The input moves on the model's own step, a 32nd of a period.
+    // The input moves on the model's own step, a 16th of a period.
     real period_ps;
     initial period_ps = 1e12 / fs;
 
     always #(period_ps / 2.0) clk = ~clk;
 
-    always #(period_ps / 32.0)
+    always #(period_ps / 16.0)
         vin = level + amplitude * $sin(6.283185307179586 * frequency * $realtime * 1e-12 + phase);
 
     // STATE SWINGS, over the cycles written
@@ -50,7 +50,7 @@ module model_tb;
     integer cycle = 0;
     logic recording = 1'b0;
 
-    always #(period_ps / 32.0) if (recording) begin
+    always #(period_ps / 16.0) if (recording) begin
         if (x1 > x1_peak) x1_peak = x1;
         if (-x1 > x1_peak) x1_peak = -x1;
         if (x2 > x2_peak) x2_peak = x2;

@@ -57,7 +57,7 @@ module waitune_model (
         vn      = plusarg("vn", 0.0);
         band    = plusarg("band", 250e3);
         fs      = plusarg("fs", 32e6);
-        step_ps = 1e12 / fs / 32.0;
+        step_ps = 1e12 / fs / 16.0;
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
     end
 

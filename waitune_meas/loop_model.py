@@ -99,7 +99,7 @@ def blocks_control():
     """Control section of model_blocks.sp. Both dac states are one nested sweep, and the dac
     path is timed last in a short transient; a reset would cost more than the analyses."""
     lines = [".control", "set num_threads=1",
-             "dc vd -0.6 0.6 0.02 vdac -0.5 0.5 1",
+             "dc vd -0.6 0.6 0.04 vdac -0.5 0.5 1",
              "let i1 = i(vsp) - i(vsn)", "let i2 = i(vs2p) - i(vs2n)",
              "wrdata cells.txt i1 i2",
              "dc vsd -0.02 0.02 0.005",
@@ -132,13 +132,7 @@ def blocks_control():
     return "\n".join(lines) + "\n"
 
 
-COMPARATOR_CONTROL = """.control
-set num_threads=1
-save v(q) v(x) v(kp)
-tran 0.1n 18.76u 0 0.5n
-wrdata comparator.txt v(q) v(x) v(kp)
-.endc
-"""
+RAMP = 200     # cycles of each threshold ramp in model_comparator.sp
 
 
 def comparator_parameters(run, vdd):
@@ -147,13 +141,13 @@ def comparator_parameters(run, vdd):
     time, wave = read_wrdata(Path(run) / "comparator.txt", ["q", "x", "kp"])
     thresholds = {}
     senses = set()
-    for state, first in ((1, 1), (-1, 301)):
-        edges = np.arange(first, first + 299) * PERIOD
+    for state, first in ((1, 1), (-1, RAMP + 1)):
+        edges = np.arange(first, first + RAMP - 1) * PERIOD
         inputs = np.interp(edges, time, wave["x"])
         lines = np.interp(edges, time, wave["kp"])
         if np.any(np.abs(lines - (1.2 + 0.25 * state)) > 0.02):
             raise MeasurementError(f"k0 lines not in the {state:+d} state over its ramp")
-        decisions = bits(time, wave["q"], first * PERIOD + 14e-9, PERIOD, 299, vdd / 2)
+        decisions = bits(time, wave["q"], first * PERIOD + 14e-9, PERIOD, RAMP - 1, vdd / 2)
         thresholds[state], sense = trip(inputs, decisions)
         senses.add(sense)
     if len(senses) != 1:
@@ -233,8 +227,7 @@ def run_blocks(run, header, netlist, tuned_dvc=None, noise=True):
                       blocks_control(), replace={".param dvc=0.2\n": f".param dvc={tuned_dvc:.6f}\n"})
     parameters = block_parameters(run, timed(run_ngspice, deck, run / "model_blocks.log"))
     parameters["dvc_tuned_v"] = tuned_dvc
-    deck = block_deck(ROOT / "benches" / "model_comparator.sp", run, header, netlist,
-                      COMPARATOR_CONTROL)
+    deck = block_deck(ROOT / "benches" / "model_comparator.sp", run, header, netlist)
     timed(run_ngspice, deck, run / "model_comparator.log")
     parameters.update(comparator_parameters(run, vdd_of(header)))
     if noise:
@@ -331,3 +324,36 @@ def run_model(run, parameters, stimulus, stem):
     if stream.size != int(figures["cycles"]):
         raise MeasurementError(f"{bits_path}: {stream.size} bits for {int(figures['cycles'])} cycles")
     return figures, stream
+
+
+# AGAINST A TRANSISTOR RUN
+
+SWINGS = ("x1_peak_v", "x2_peak_v", "x1_rms_v", "x2_rms_v")
+
+
+def swing_errors(model, transistors):
+    """Percent error of each model swing against the transistor run's."""
+    errors = {}
+    for name in SWINGS:
+        if transistors[name] <= 0:
+            raise MeasurementError(f"transistor {name} is {transistors[name]}, not positive")
+        errors[name] = 100 * abs(model[name] / transistors[name] - 1)
+    return errors
+
+
+def combined_swings(runs):
+    """Peak and rms swings over several equal-length model runs taken as one record."""
+    combined = {}
+    for state in ("x1", "x2"):
+        combined[f"{state}_peak_v"] = max(run[f"{state}_peak_v"] for run in runs)
+        combined[f"{state}_rms_v"] = math.sqrt(np.mean([run[f"{state}_rms_v"] ** 2 for run in runs]))
+    return combined
+
+
+def tuned_from_run(path, first, last):
+    """Mean vc2 - vc1 of a transistor run over its judged record."""
+    time, wave = read_wrdata(path, ["vc1", "vc2"])
+    inside = (time >= first) & (time <= last)
+    if inside.sum() < 10:
+        raise MeasurementError(f"{path}: fewer than 10 points between {first} and {last} s")
+    return float(np.mean(wave["vc2"][inside] - wave["vc1"][inside]))
