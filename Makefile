@@ -4,7 +4,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SHELL := bash
 
-.PHONY: all deps layout layout-plot logic retime-cell modulator flow test pytest signoff pending vth plot crossings
+.PHONY: all deps layout layout-plot model logic retime-cell modulator flow test pytest signoff pending vth plot crossings
 
 all: modulator
 
@@ -57,6 +57,11 @@ modulator: deps layout $(LOGIC)/ones_counter.vvp
 # the logic through the stock OpenROAD flow, timed at the slow and fast corners
 flow:
 	$(PYTHON) flow/run.py build/flow
+
+# the model's block runs and its SNDR at typical; other corners with CORNER=
+CORNER ?= tt
+model: deps layout
+	signoff sim $(CONFIG) comparator model --corner $(CORNER) --out build/model
 
 # what CI runs
 test: deps layout logic pytest pending signoff

@@ -756,6 +756,57 @@ is not sized yet.
 **ngspice time step.** A second `tran` with a smaller step than the first failed on a clock
 edge with "timestep too small". Every `tran` of a deck uses the same step.
 
+## Model
+
+The model (model/waitune_model.sv) is the loop as designed, with every block figure taken
+from runs of the leaf cells at the corner (benches/model.py): each integrator's cell
+current as a cubic in its input for each resting dac state, C1 and C2 from one MIM unit,
+each OTA's gain and saturated swing, the summing-node conductance, the comparator's
+thresholds in both dac states, the dac path delay from the falling clock edge to the
+line crossing plus the return path's delay (the phase of the cell current at 10 MHz), and
+the input-referred noise of the noise bench's .noise at the corner's temperature. The
+levels' wiring, unit counts and signs are the model's own, so a slip in wt_int1, wt_int2
+or waitune shows as a disagreement with the transistor runs.
+
+**The cell is far less linear with the dac resting.** The fit to dI/dV over +-0.5 V with
+the dac cell in either state reads 8.7 % (ff_cold), 9.1 % (tt), 14.7 % (ss_hot) and 25 %
+(ss_cold) against the gain at zero input, where gm_lin (dac idle) reads 2 to 4.7 %. The
+resting dac cell moves 56 uA a side between the cascodes, and the input adds to it or
+takes from it. The model's SNDR is 43.2 dB at ss_cold, 48.2 at ff_cold, 51.6 at tt and
+55.8 at ss_hot (model bench, schematic cells). At tt the model reads 51.7 dB without
+noise, 65.6 dB with the cubic terms set to zero and 70.4 dB with neither (same parameters
+otherwise), so the cell's linearity with the dac resting sets the SNDR row. This is the
+same cause as the gm_linearity rows; nothing was changed in the circuit for it here.
+
+**Noise is higher when cold.** The .noise estimate of the model bench, at each corner's
+own temperature, reads 429 uVrms at ss_cold and 310 at ff_cold (-20 C), 155 at tt (27 C)
+and 101.5 at ss_hot (85 C, the noise bench's figure). The noise row is judged at 85 C only.
+The cause was not traced.
+
+**KLU slowed the cell sweeps.** With KLU the dc sweeps of the cells with the dac resting
+needed gmin stepping at most points and one operating point fell back to a transient one;
+without it the same sweeps took a third of the time with no stepping. model_blocks.sp
+runs without KLU, and both dac states are one nested sweep, because each `reset` after an
+`alterparam` cost more than the analyses.
+
+**The comparator flickers at its threshold.** Over a slow ramp the decision turned over,
+back and over again within one 3 mV step. The threshold is taken as the middle of the
+span between the last decision of one kind and the first of the other, which must be
+narrower than 10 mV.
+
+**Wrong loops keep the fraction of ones.** With the tt parameters and +0.25 FS in the
+model, reversing k0 leaves the fraction at 0.629 (0.621 designed) but takes the x2 peak
+from 0.60 to 1.38 V and its rms from 0.21 to 0.61 V; int2 at twice its gain gives x2 rms
+0.58 V. The ones and sine runs therefore compare the x1 and x2 peak and rms swings with the
+model's at the same corner and input (rows model_swing_ones and model_swing_sine, at most
+10 %), and the comparator bench judges the k0 step itself (row comparator_k0).
+
+**The transistor x1 kicks the wrong way at each dac step.** For about 5 ns after each
+dac transition x1 moves 60 to 90 mV away from where the step takes it, because the current
+step first flows through C1 into the OTA's output before its second stage responds. The
+model's integrator is ideal apart from its leak and clip, so its x1 peak reads 0.44 V
+against 0.52 V on the transistors at tt (15 %), while the rms swings agree within 7 %.
+
 ## Logic
 
 **Synthesis could not check its own netlist.** After mapping, `check -assert` reported
