@@ -18,14 +18,13 @@ layout:
 	$(KLAYOUT_PYTHON) layout/wt_int1.py build/gds/wt_int1.gds
 
 # LOGIC
-# waitune_logic synthesised on sky130hd, its reset test and self-checking bench, and the
-# self-test counter that the ones bench runs in Icarus
+# waitune_logic synthesised on sky130hd, whose netlist the ones bench's counter replay reads,
+# its reset test and self-checking bench
 PDK_ROOT ?= /opt/pdk
 LOGIC := build/logic
-KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 RETIME_SOURCE := waitune_retime, synthesised by scripts/synth_logic.tcl
 
-logic: $(LOGIC)/ones_counter.vvp
+logic: $(LOGIC)/waitune_logic.v
 	$(PYTHON) scripts/gates_spice.py $(LOGIC)/waitune_logic.v waitune_retime wt_retime_flop \
 		$(LOGIC)/wt_retime_flop.spice --source "$(RETIME_SOURCE)"
 	@diff -u cells/wt_retime_flop.spice $(LOGIC)/wt_retime_flop.spice || \
@@ -37,10 +36,6 @@ $(LOGIC)/waitune_logic.v: rtl/waitune_logic.sv scripts/synth_logic.tcl
 	mkdir -p $(LOGIC)
 	LOGIC_OUT=$(LOGIC) yosys -q -l $(LOGIC)/yosys.log -c scripts/synth_logic.tcl
 
-$(LOGIC)/ones_counter.vvp: benches/ones_counter.v $(LOGIC)/waitune_logic.v
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s ones_counter -o $@ $^ \
-		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
-
 # cells/wt_retime_flop.spice, the retiming flop of wt_retime, after a change to the RTL
 retime-cell: $(LOGIC)/waitune_logic.v
 	$(PYTHON) scripts/gates_spice.py $< waitune_retime wt_retime_flop cells/wt_retime_flop.spice \
@@ -49,7 +44,7 @@ retime-cell: $(LOGIC)/waitune_logic.v
 # whole modulator on transistors at typical
 # A row that signoff/pending lists as not built yet does not stop this job; any other
 # open row, or a run that fails, does.
-modulator: deps layout $(LOGIC)/ones_counter.vvp
+modulator: deps layout $(LOGIC)/waitune_logic.v
 	mkdir -p build
 	signoff sim $(CONFIG) ones sine --corner tt --out build/modulator | tee build/modulator.log; \
 		$(PYTHON) scripts/main_job.py build/modulator.log signoff/pending $${PIPESTATUS[0]}

@@ -1,12 +1,16 @@
 """Fractions of ones, supply power and state swings of the ones bench."""
 import os
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from waitune_meas.waveform import (MeasurementError, average, bits, drawn_power,  # noqa: E402
-                                   fraction_of_ones, read_wrdata, source_power)
+from waitune_meas.logic import (KIT_DEFINES, ROOT, RTL, SYNTHESIS, kit_models,  # noqa: E402
+                                read_count, simulate, write_events)
+from waitune_meas.waveform import (MeasurementError, average, bits, crossings,  # noqa: E402
+                                   drawn_power, fraction_of_ones, read_wrdata, source_power)
 
 PERIOD = 31.25e-9
 SETTLE, COUNT = 32, 256
@@ -15,9 +19,18 @@ NEGATIVE_START = 10e-6                       # input steps here
 VREFP, VREFN, VCM = 1.45, 0.95, 1.20         # the bench's sources
 
 NAMES = ["dout", "idd", "irefp", "irefn", "icm", "x1p", "x1n", "x2p", "x2n", "s1p", "s1n"]
-COUNTER_BITS = 9
-COUNTER_NAMES = (["busy_pos", "busy_neg"] + [f"pos{bit}" for bit in reversed(range(COUNTER_BITS))]
-                 + [f"neg{bit}" for bit in reversed(range(COUNTER_BITS))])
+
+# SELF-TEST COUNTER REPLAY
+NETLIST = ROOT / "build" / "logic" / "waitune_logic.v"
+SYNTHESIS_SOURCES = [RTL, SYNTHESIS]
+REPLAY = [Path(__file__).resolve().parent / "ones_replay.sv",
+          Path(__file__).resolve().parent / "ones_counter.v"]
+CLOCK_RISE = 50e-12                          # mid-ramp of the clock source's 100 ps edges
+CLOCK_FALL = 100e-12 + 15.525e-9 + 50e-12
+RESET_RELEASE = 500.05e-9
+STARTS = {"pos": (953.05e-9, 984.05e-9),     # high over the edge before each window
+          "neg": (9953.05e-9, 9984.05e-9)}
+CLEARANCE = 1e-9
 
 
 def main():
@@ -56,17 +69,77 @@ def main():
         print(f"{name}_rms_v = {np.sqrt(square):.4f}")
     print(f"sum1_cm_ripple_mv = {1e3 * (sum_cm.max() - sum_cm.min()):.3f}")
 
-    counter_counts(run, streams)
+    counter_counts(run, vdd, time, wave["dout"], streams)
 
 
-def counter_counts(run, streams):
+def replay_signals(time, dout, vdd):
+    """Clock, reset, starts and bit stream of the run, as events for the replay bench.
+
+    The clock is taken at the source, where its ramps cross vdd/2. The 50 ohm into the
+    clock node's gates delays the node by a few picoseconds, and dout changes after the
+    falling edge, so the counter's rising edges sample it as the run's edges would. A dout
+    crossing within CLEARANCE of a rising edge fails, because there the order of the two
+    is not known."""
+    first, changes, levels = crossings(time, dout, vdd / 2)
+    stop = time[-1]
+    judged = NEGATIVE_START + (SETTLE + COUNT - 0.5) * PERIOD
+    if stop < judged:
+        raise MeasurementError(f"the record ends at {stop:.6g} s, before the negative "
+                               f"window's end is judged at {judged:.6g} s")
+
+    counted = changes[changes > RESET_RELEASE]
+    if counted.size == 0:
+        raise MeasurementError("dout does not cross vdd/2 after the reset")
+    phase = (counted - CLOCK_RISE) % PERIOD
+    distance = np.minimum(phase, PERIOD - phase)
+    if distance.min() < CLEARANCE:
+        worst = int(np.argmin(distance))
+        raise MeasurementError(f"dout crosses vdd/2 at {counted[worst]:.6g} s, "
+                               f"{distance[worst] * 1e12:.0f} ps from a rising clock edge")
+
+    cycles = PERIOD * np.arange(int(stop // PERIOD) + 1)
+    edges = sorted([(at + CLOCK_RISE, 1) for at in cycles] + [(at + CLOCK_FALL, 0) for at in cycles])
+    signals = {
+        "clk": [(0.0, 0)] + [(at, level) for at, level in edges if at <= stop],
+        "rst": [(0.0, 1), (RESET_RELEASE, 0)],
+    }
+    for name, (rise, fall) in STARTS.items():
+        signals[f"start_{name}"] = [(0.0, 0), (rise, 1), (fall, 0)]
+    signals["dout"] = [(0.0, first)] + list(zip(changes.tolist(), levels.tolist()))
+    return signals
+
+
+def counter_counts(run, vdd, time, dout, streams, design=None):
     """The self-test counter's count of each window, against the bench's own count of the
-    same bits. Each copy's busy must rise on the edge before its window and fall on the
-    window's last counted edge, so that it counted exactly the bench's bits."""
-    time, wave = read_wrdata(os.path.join(run, "counts.txt"), COUNTER_NAMES)
+    same bits. The gate-level counter, a copy for each window, is replayed in Icarus from
+    the run's clock and bit stream. Each copy's busy must rise on the edge before its
+    window and fall on the window's last counted edge, so that it counted exactly the
+    bench's bits. design holds the counter's sources and defines, by default the
+    synthesised netlist with the kit's cell models."""
+    if design is None:
+        if not NETLIST.is_file():
+            raise MeasurementError(f"{NETLIST} is missing: make logic synthesises it")
+        for source in SYNTHESIS_SOURCES:
+            if source.stat().st_mtime > NETLIST.stat().st_mtime:
+                raise MeasurementError(f"{NETLIST} is older than {source}: make logic")
+        design = ([NETLIST, *kit_models()], KIT_DEFINES)
+    sources, defines = design
+
+    events = Path(run).resolve() / "ones_replay.events"
+    written = write_events(events, replay_signals(time, dout, vdd))
+    output = simulate("ones_replay", [*REPLAY, *sources], run, defines, top="ones_replay",
+                      plusargs=[f"+events={events}"])
+    if read_count(output, "events") != written:
+        raise MeasurementError(f"the replay read {read_count(output, 'events')} of "
+                               f"{written} event lines")
 
     def level(name, at):
-        return int(bits(time, wave[name], at, PERIOD, 1, 0.5)[0])
+        picoseconds = round(at * 1e12)
+        value = "x"
+        for change, when in re.findall(rf"^{name} ([01xz]) (\d+)$", output, re.MULTILINE):
+            if int(when) <= picoseconds:
+                value = change
+        return value
 
     errors = []
     for name, start in (("pos", POSITIVE_START), ("neg", NEGATIVE_START)):
@@ -74,12 +147,10 @@ def counter_counts(run, streams):
         around = [start - 1.5 * PERIOD, start - 0.5 * PERIOD, last - 0.5 * PERIOD,
                   last + 0.5 * PERIOD]
         busy = [level(f"busy_{name}", at) for at in around]
-        if busy != [0, 1, 1, 0]:
+        if busy != ["0", "1", "1", "0"]:
             raise MeasurementError(f"counter {name}: busy reads {busy} around its window, "
                                    "not [0, 1, 1, 0]")
-        word = "".join(str(level(f"{name}{bit}", last + 0.5 * PERIOD))
-                       for bit in reversed(range(COUNTER_BITS)))
-        count = int(word, 2)
+        count = read_count(output, f"count_{name}")
         print(f"counter_{name} = {count}")
         errors.append(abs(count - int(np.sum(streams[name]))))
     print(f"count_error = {max(errors)}")

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from waitune_meas.waveform import (MeasurementError, average, bits, cycle_average,
+from waitune_meas.waveform import (MeasurementError, average, bits, crossings, cycle_average,
                                    drawn_power, fraction_of_ones, gain_db, read_wrdata,
                                    settling_time, source_power, tone_amplitude)
 
@@ -56,6 +56,42 @@ def test_bits_refuse_instants_outside_the_record():
     time = np.linspace(0, 4, 401)
     with pytest.raises(MeasurementError):
         bits(time, np.zeros_like(time), 0.5, 1.0, 8, 0.9)
+
+
+# CROSSINGS
+
+def test_crossings_are_interpolated_with_their_levels():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    value = [0.0, 0.3, 1.5, 1.8, 0.6, 0.0]
+    first, at, levels = crossings(time, value, 0.6)
+    assert first == 0
+    assert at == pytest.approx([1.25, 4.0], abs=1e-12)
+    assert list(levels) == [1, 0]
+
+
+def test_crossings_of_a_bit_stream():
+    period, vdd = 31.25e-9, 1.8
+    changes = 16.2e-9 + period * np.array([0, 1, 3])
+    time = np.sort(np.concatenate([[0.0, 130e-9], changes, changes + 100e-12]))
+    value = np.interp(time, [0.0, changes[0], changes[0] + 100e-12, changes[1],
+                             changes[1] + 100e-12, changes[2], changes[2] + 100e-12, 130e-9],
+                      [vdd, vdd, 0.0, 0.0, vdd, vdd, 0.0, 0.0])
+    first, at, levels = crossings(time, value, vdd / 2)
+    assert first == 1
+    assert at == pytest.approx(changes + 50e-12, abs=1e-15)
+    assert list(levels) == [0, 1, 0]
+
+
+@pytest.mark.parametrize("time, value", [
+    ([0.0, 1.0, 2.0], [0.0, 0.2, 0.4]),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 1.8]),
+    ([0.0, 1.0, 2.0], [0.0, 1.8]),
+    ([0.0, 2.0, 1.0], [0.0, 1.8, 0.0]),
+    ([0.0], [1.8]),
+])
+def test_crossings_refuse_a_flat_or_garbled_record(time, value):
+    with pytest.raises(MeasurementError):
+        crossings(time, value, 0.9)
 
 
 # SINE FIT

@@ -4,6 +4,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from waitune_meas.waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -55,7 +57,7 @@ def synthesise(out):
     return netlist
 
 
-def simulate(name, sources, out, defines=()):
+def simulate(name, sources, out, defines=(), top=None, plusargs=()):
     """Compile sources with Icarus and run them; returns what the run printed."""
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -63,9 +65,10 @@ def simulate(name, sources, out, defines=()):
     if missing:
         raise MeasurementError(f"missing source: {', '.join(missing)}")
     program = out / f"{name}.vvp"
-    run(["iverilog", "-g2012", "-o", program, *[f"-D{define}" for define in defines], *sources],
-        out / f"{name}.compile.log")
-    output = run(["vvp", "-n", program], out / f"{name}.log")
+    roots = ["-s", top] if top else []
+    run(["iverilog", "-g2012", *roots, "-o", program, *[f"-D{define}" for define in defines],
+         *sources], out / f"{name}.compile.log")
+    output = run(["vvp", "-n", program, *plusargs], out / f"{name}.log")
     error = RUNTIME_ERROR.search(output)
     if error:
         raise MeasurementError(f"{name}: run error {error.group(0).strip()!r}, see {out / name}.log")
@@ -80,3 +83,38 @@ def read_count(output, name):
     if not re.fullmatch(r"\d+", values[0].strip()):
         raise MeasurementError(f"{name} reads {values[0]!r}, no count")
     return int(values[0])
+
+
+def write_events(path, signals):
+    """Event file of a replay bench: a line for each picosecond at which a signal changes,
+    with the time in ps and every signal's level from then on, in the order of signals.
+    Each signal is a list of (time in s, level) whose first entry is at time 0. Returns
+    the number of lines."""
+    changes = {}
+    for name, events in signals.items():
+        if len(events) == 0:
+            raise MeasurementError(f"{name}: no events")
+        times = np.array([at for at, _ in events], dtype=float)
+        levels = [level for _, level in events]
+        if not np.all(np.isfinite(times)):
+            raise MeasurementError(f"{name}: non-finite event time")
+        if any(level not in (0, 1) for level in levels):
+            raise MeasurementError(f"{name}: levels other than 0 and 1")
+        picoseconds = np.rint(times * 1e12).astype(np.int64)
+        if picoseconds[0] != 0:
+            raise MeasurementError(f"{name}: first event at {times[0]:.4g} s, not at 0")
+        if np.any(np.diff(picoseconds) <= 0):
+            worst = int(np.argmin(np.diff(picoseconds)))
+            raise MeasurementError(
+                f"{name}: event at {times[worst + 1]:.6g} s is not a picosecond after the one "
+                "before it")
+        for at, level in zip(picoseconds.tolist(), levels):
+            changes.setdefault(at, {})[name] = int(level)
+
+    state = {}
+    lines = []
+    for at in sorted(changes):
+        state.update(changes[at])
+        lines.append(" ".join([str(at), *(str(state[name]) for name in signals)]))
+    Path(path).write_text("\n".join(lines) + "\n")
+    return len(lines)

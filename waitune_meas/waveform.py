@@ -55,6 +55,26 @@ def bits(time, value, first, period, count, threshold):
     return (levels > threshold).astype(int)
 
 
+def crossings(time, value, threshold):
+    """Level at the first point, the times at which value crosses threshold, interpolated
+    linearly, and the level after each crossing. A value that never crosses fails."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasurementError(f"{time.shape} times against {value.shape} values")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("non-finite time or value")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time does not rise")
+    above = value > threshold
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if index.size == 0:
+        raise MeasurementError(f"no crossing of {threshold:.3f} V")
+    before, after = value[index], value[index + 1]
+    at = time[index] + (threshold - before) / (after - before) * (time[index + 1] - time[index])
+    return int(above[0]), at, above[index + 1].astype(int)
+
+
 def fraction_of_ones(stream):
     stream = np.asarray(stream)
     if stream.size == 0:

@@ -770,8 +770,38 @@ kit's own flow excludes them, and the reset is now a nor2b_1.
 **One counter cannot count both ones windows.** The ones bench's windows abut: the
 negative window settles from the edge after the positive window's last counted edge.
 The counter needs an idle edge to take start, so a second window on the same counter
-would begin one cycle late and end after the run. The ones bench runs two copies
-of the synthesised counter, and each takes start on the edge before its window.
+would begin one cycle late and end after the run. The ones bench's counter replay runs
+two copies of the synthesised counter, and each takes start on the edge before its window.
+
+**The counter in the ones run doubled its cost.** Run through d_cosim inside the ones
+deck, the synthesised counter took the whole ones run at tt from 5.5 to 11.2 CPU-minutes
+(the same deck in ngspice alone, 104,937 against 188,539 points), about 23 CPU-minutes
+more over a sign-off at four corners. The cost is XSPICE's coupling of analog nodes to
+event nodes (simulation cost). The counter only observes clk and dout, and nothing of it
+feeds back into the analog circuit, so the ones deck is the plain transistor run again
+and the post script replays the run into the same gate-level counter afterwards. The
+replay runs in Icarus with the kit's cell models at 1 ps resolution. Its inputs are:
+
+- dout, at its crossings of vdd/2 in the run's own ones.txt, interpolated between time points
+- clk, at the mid-ramp of the bench's clock source (50 ps after each period starts for
+  the rising edge, 15.675 ns after it for the falling edge)
+- rst and the two starts, at the times of the sources that drove them when the counter
+  ran inside the deck
+
+The clock node sits behind 50 ohm, and its load, estimated from the gate widths on it, is
+a few tens of femtofarads, so it lags the source by a few picoseconds. dout changes after
+the falling edge, 16.1 to 16.2 ns after each rising edge at tt, so the counter samples
+the same bits on the same edges as it would inside the run, and the replay is exact. A
+dout crossing within 1 ns of a rising edge fails the run rather than guess the order.
+Note that the counter is therefore not part of the transistor run. Its gates never load
+dout or the clock, and their timing against the analog edges is not simulated.
+
+At tt the replay read 160 and 95 ones, the bench's own counts (count_error 0), and the
+whole run took 7.0 CPU-minutes on a shared machine, of which the post script with the
+replay took 1.2 s. A counter whose window starts one edge early (settle 31 and window 257
+cycles, in a copy of the RTL) read 161 and 96 on the same ones.txt, count_error 1. The
+planted retiming-edge fault left count_error at 0, because the replay holds only the
+counter. That fault is judged by logic_bench.
 
 **Two ports on one net.** In the synthesised retiming flop dout and line_p are one net.
 The SPICE generator keeps both ports and ties them with a 0 V source, so wt_retime
@@ -1009,15 +1039,13 @@ took 52 s of CPU alone, 54 s with four at a time and 61 s with eight. The sign-o
 at most four at a time, and the same work took 123.8 CPU-minutes and 31.8 min (e3b5975),
 with the same figures.
 
-**The counter in Icarus doubles the cost of the ones run.** With the self-test counter
+**The counter in Icarus doubled the cost of the ones run.** With the self-test counter
 run through d_cosim, a 3 us cut of the ones deck at tt, run alone in ngspice, took
 110.5 s of CPU against 55.8 s without it, and its time points went from 16,457 to 29,150.
 A single adc_bridge with no Icarus behind it cost 87 to 94 s, on the clock or on dout
 alike, so most of the cost is XSPICE's coupling of an analog node to an event node and
 not the gate-level simulation. The extra points are small steps spread over the whole
 cycle. Zero gate delays in Icarus (98.7 s) and 1 ps bridge delays, the least the bridge
-takes (99.1 s), left the number of points unchanged. The whole ones run at tt took 11.2 CPU-minutes with
-the counter and 5.5 without it (the same deck in ngspice alone, 188,539 against 104,937
-points), which adds about 23 CPU-minutes to a sign-off over four corners. With the
-changed time steps the positive window read 161 ones against 160, one bit of the loop's
-rounding.
+takes (99.1 s), left the number of points unchanged. The whole run's figures are under
+logic, where the counter is now replayed after the run. With the changed time steps the
+positive window read 161 ones against 160, one bit of the loop's rounding.
