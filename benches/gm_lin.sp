@@ -106,6 +106,10 @@ foreach k 0 1 2
   let errq = 100*abs(gq/gq0 - 1)
   let innerq = errq[1,51]
   let quaderr = vecmax(innerq)
+  * tuned sweep for the datasheet
+  if $k = 1
+    wrdata gm_sweep.txt g
+  end
   echo "sweep_dvc_v_$k = $dvv"
   echo "sweep_error_pct_$k = $&ecell"
   echo "sweep_quad_pct_$k = $&quaderr"

@@ -82,5 +82,8 @@ echo "vn_uvrms = $&vn"
 * per-device noise for post_noise.py
 set filetype=ascii
 write noise_split.raw
+* input-referred density for the datasheet
+setplot noise1
+wrdata noise_density.txt inoise_spectrum
 .endc
 .end
