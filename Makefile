@@ -4,7 +4,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SHELL := bash
 
-.PHONY: all deps layout layout-plot logic retime-cell modulator flow test pytest signoff pending vth plot crossings
+.PHONY: all deps layout layout-plot logic retime-cell modulator flow test pytest signoff pending vth plot datasheet crossings
 
 all: modulator
 
@@ -83,6 +83,11 @@ layout-plot: layout
 # doc/sine_tt.png from the sine run of the last sign-off
 plot:
 	$(PYTHON) scripts/plot_sine.py
+
+# doc/datasheet.md and its plots from a whole sign-off (SIGNOFF_RUN=folder for another)
+SIGNOFF_RUN ?= build/signoff/waitune
+datasheet: deps
+	$(PYTHON) scripts/datasheet.py $(SIGNOFF_RUN)
 
 # device thresholds for the headroom table
 vth:

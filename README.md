@@ -234,6 +234,7 @@ klayout package when no Python at hand has it.
 | `make test` | what CI runs: the layout, the measurement tests, `signoff/pending`, then `signoff run` on `signoff/wt_int1.toml` and on `signoff/waitune.toml` |
 | `make crossings` | each block's shortest bench at the crossings of `benches/crossings.toml` |
 | `make vth`, `make plot`, `make layout-plot` | the headroom thresholds; doc/sine_tt.png from the last sign-off; doc/wt_int1.png from the GDS |
+| `make datasheet` | doc/datasheet.md and its plots (scripts/datasheet.py, prose in doc/datasheet_template.md) from the whole sign-off in build/signoff/waitune, or from `SIGNOFF_RUN=folder` |
 
 `.ci/run` (so `make test`) ran on a clean clone of commit e3b5975 with an empty HOME, on a
 quiet machine with eight cores: 31.8 min of wall time and 123.8 CPU-minutes (user 7395 s,
