@@ -23,6 +23,8 @@ module waitune_model (
     real offset;        // comparator offset, referred to x2
     real sense;         // +1 when a higher x2 gives a one
     real delay1, delay2;
+    real kick1;         // x1's wrong-way step at a dac step upward, V
+    real kick_tau1;     // and its decay
     real vn;            // input-referred noise in the band, Vrms
     real band, fs;
     real step_ps;
@@ -54,6 +56,8 @@ module waitune_model (
         sense   = plusarg("sense", 1.0);
         delay1  = plusarg("delay1", 1e-9);
         delay2  = plusarg("delay2", 1e-9);
+        kick1   = plusarg("kick1", 0.0);
+        kick_tau1 = plusarg("kick_tau1", 1e-9);
         vn      = plusarg("vn", 0.0);
         band    = plusarg("band", 250e3);
         fs      = plusarg("fs", 32e6);
@@ -62,6 +66,11 @@ module waitune_model (
     end
 
     // STATE
+    // x1 is the integrator's charge over C1 plus the kick, the part of each dac step that
+    // passes through C1 into the OTA's output before its second stage takes it; int2 and
+    // the swings see both.
+    real    charge1 = 0.0;
+    real    kick = 0.0;
     real    t_last = 0.0;
     real    u_noise = 0.0;
     integer d1 = -1;      // dac states as int1 and int2 see them
@@ -102,7 +111,9 @@ module waitune_model (
         h = now - t_last;
         if (h > 0.0) begin
             x1_old = x1;
-            x1 = clip(x1 + h * (current1(d1, vin + u_noise) - leak1 * x1) / c1, swing1);
+            charge1 = clip(charge1 + h * (current1(d1, vin + u_noise) - leak1 * charge1) / c1, swing1);
+            kick = kick * $exp(-h / kick_tau1);
+            x1 = clip(charge1 + kick, swing1);
             x1_mid = 0.5 * (x1_old + x1);
             x2 = clip(x2 + h * (current2(d2, x1_mid) - leak2 * x2) / c2, swing2);
             t_last = now;
@@ -120,6 +131,7 @@ module waitune_model (
 
     always @(line1) begin
         advance();
+        kick = kick + (line1 ? kick1 : -kick1);
         d1 = line1 ? 1 : -1;
     end
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from waitune_meas.command_bench import block_deck, run_ngspice, read_figures
-from waitune_meas.waveform import MeasurementError, bits, read_wrdata
+from waitune_meas.waveform import MeasurementError, bits, crossings, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 31.25e-9
@@ -157,6 +157,40 @@ def comparator_parameters(run, vdd):
             "sense": senses.pop()}
 
 
+KICK_START = 20.2e-9   # model_kick.sp's lines leave vcm at 20 ns
+
+
+def kick(time, x1, line, first=2, before=(12e-9, 1e-9), after=(14e-9, 29e-9)):
+    """Wrong-way kick of x1 at each dac step: its peak above the new slope's line, signed
+    for a step of the line upward, and the time constant that keeps its area."""
+    _, instants, levels = crossings(time, line, 0.0)
+    if instants.size < first + 2:
+        raise MeasurementError(f"{instants.size} dac steps, fewer than {first + 2}")
+    peaks, areas = [], []
+    for at, level in zip(instants[first:-1], levels[first:-1]):
+        sign = 1 if level == 1 else -1
+        old = (time >= at - before[0]) & (time <= at - before[1])
+        new = (time >= at + after[0]) & (time <= at + after[1])
+        if old.sum() < 5 or new.sum() < 5:
+            raise MeasurementError(f"too few points around the dac step at {at:.4g} s")
+        slope_old, offset_old = np.polyfit(time[old], x1[old], 1)
+        slope_new, offset_new = np.polyfit(time[new], x1[new], 1)
+        if np.sign(slope_old) == np.sign(slope_new):
+            raise MeasurementError(f"x1 does not turn at the dac step at {at:.4g} s")
+        turn = (offset_new - offset_old) / (slope_old - slope_new)
+        span = (time >= turn) & (time <= at + after[0])
+        excess = sign * (x1[span] - (slope_new * time[span] + offset_new))
+        if excess.size < 5:
+            raise MeasurementError(f"too few points in the kick at {at:.4g} s")
+        peaks.append(excess.max())
+        clipped = np.clip(excess, 0, None)
+        areas.append(float(np.sum(0.5 * (clipped[1:] + clipped[:-1]) * np.diff(time[span]))))
+    peak = float(np.mean(peaks))
+    if peak <= 0:
+        return 0.0, 1e-9
+    return peak, float(np.mean(areas)) / peak
+
+
 def block_parameters(run, output):
     """Model parameters from the files and figures that model_blocks.sp left in run."""
     names = ["phase1", "phase2", "real1", "real2", "unit_c1_f", "unit_c2_f"]
@@ -230,6 +264,14 @@ def run_blocks(run, header, netlist, tuned_dvc=None, noise=True):
     deck = block_deck(ROOT / "benches" / "model_comparator.sp", run, header, netlist)
     timed(run_ngspice, deck, run / "model_comparator.log")
     parameters.update(comparator_parameters(run, vdd_of(header)))
+    deck = block_deck(ROOT / "benches" / "model_kick.sp", run, header, netlist,
+                      replace={".param dvc=0.2\n": f".param dvc={tuned_dvc:.6f}\n"})
+    timed(run_ngspice, deck, run / "model_kick.log")
+    time_points, wave = read_wrdata(run / "kick.txt", ["x1p", "x1n", "d1p", "d1n"])
+    toggling = time_points >= KICK_START
+    parameters["kick1"], parameters["kick_tau1"] = kick(
+        time_points[toggling], (wave["x1p"] - wave["x1n"])[toggling],
+        (wave["d1p"] - wave["d1n"])[toggling])
     if noise:
         deck = block_deck(ROOT / "benches" / "noise.sp", run, header, netlist, stem="model_noise",
                           replace=noise_at(parameters["dvc_tuned_v"]), drop=NOISE_DIAGNOSTICS)
@@ -287,6 +329,7 @@ def plusargs(parameters):
         "delay1": parameters["line_delay1"] + parameters["fold_delay1"],
         "delay2": parameters["line_delay2"] + parameters["fold_delay2"],
         "vn": parameters["vn"], "band": BAND, "fs": FS,
+        "kick1": parameters["kick1"], "kick_tau1": parameters["kick_tau1"],
     })
     return [f"+{name}={value:.9g}" for name, value in args.items()]
 
@@ -308,9 +351,7 @@ def compile_model(run):
 def run_model(run, parameters, stimulus, stem):
     """One run of the model; its printed swings and its bit stream (0 and 1)."""
     run = Path(run)
-    vvp = run / "model.vvp"
-    if not vvp.is_file():
-        vvp = compile_model(run)
+    vvp = compile_model(run)
     bits_path = run / f"{stem}_bits.txt"
     args = plusargs(parameters) + [f"+{name}={value}" for name, value in stimulus.items()]
     args.append(f"+bits={bits_path}")
