@@ -1,5 +1,5 @@
 model_kick: first integrator's x1 at each dac step, with its OTA and int2's load
-* SUPPLY, REFERENCES AND PHASES
+* SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
 vcm vcms 0 1.2
 rcm vcms vcm 1k
@@ -7,21 +7,21 @@ vrp vrps 0 1.45
 rrp vrps vrefp 50
 vrn vrns 0 0.95
 rrn vrns vrefn 50
-vp1 p1s 0 pulse(0 {vdd} 1n 100p 100p 12.425n 31.25n)
-rp1 p1s phi1 50
-vp2 p2s 0 pulse(0 {vdd} 16.625n 100p 100p 12.425n 31.25n)
-rp2 p2s phi2 50
 
-* BIAS, CONTROL VOLTAGES AND TUNING
+* BIAS AND CONTROL VOLTAGES
 xbias vc1ref vsum vcm2 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vbn vdd 0 wt_bias
 xvc1 vc1ref vc1 ib2 vdd 0 wt_vcbuf
 xvc2 vc2drv vc2 ib3 vdd 0 wt_vcbuf
-xtune vrefp vrefn vc1 vc2 phi1 phi2 vsum vc2ref vtop vgc vat vbn ib6 ib7 ib8 vdd 0 wt_tune
-* the model's tuning run sets the value; the tuning loop still sets vtop and vgc
-.param dvc=0.2
+* the tuning run's values: the control voltage, and the fold biases that its drain loop sets
+.param dvc=0.2 vtop=1.0 vgc=1.0
+vvtop vtop 0 {vtop}
+vvgc vgc 0 {vgc}
 bdrv vc2drv 0 v = v(vc1) + {dvc}
 rload1 ib1 0 100k
 rload5 ib5 0 100k
+rload6 ib6 0 100k
+rload7 ib7 0 100k
+rload8 ib8 0 100k
 
 * DAC LINES
 * At vcm for the operating point, so the resting dac cell draws nothing, then toggling

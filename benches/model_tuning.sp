@@ -30,11 +30,15 @@ rload5 ib5 0 100k
 
 .control
 set num_threads=1
-save v(vc2) v(vc1)
+save v(vc2) v(vc1) v(vtop) v(vgc)
 tran 1n 4.5u 0 1n
 meas tran vc2t avg v(vc2) from=4u to=4.5u
 meas tran vc1t avg v(vc1) from=4u to=4.5u
+meas tran vtopt avg v(vtop) from=4u to=4.5u
+meas tran vgct avg v(vgc) from=4u to=4.5u
 let dvct = vc2t - vc1t
 echo "dvc_tuned_v = $&dvct"
+echo "vtop_v = $&vtopt"
+echo "vgc_v = $&vgct"
 .endc
 .end

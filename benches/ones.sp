@@ -35,9 +35,9 @@ xdut inp inn vcm vrefp vrefn clk phi1 phi2 dout vdd 0 waitune
 .control
 set num_threads=1
 save v(dout) i(vdd) i(vrp) i(vrn) i(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.s1p) v(xdut.s1n)
-save v(xdut.vc1) v(xdut.vc2)
+save v(xdut.vc1) v(xdut.vc2) v(xdut.vtop) v(xdut.vgc)
 tran 0.1n 19u 0 0.5n
-wrdata tuning.txt v(xdut.vc1) v(xdut.vc2)
+wrdata tuning.txt v(xdut.vc1) v(xdut.vc2) v(xdut.vtop) v(xdut.vgc)
 wrdata ones.txt v(dout) i(vdd) i(vrp) i(vrn) i(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.s1p) v(xdut.s1n)
 .endc
 .end

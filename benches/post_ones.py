@@ -82,7 +82,7 @@ def model_comparison(run, streams, swings, windows):
     tuned value and no noise, since the transistors are silent in a transient."""
     tuned = tuned_from_run(os.path.join(run, "tuning.txt"), *windows["pos"])
     parameters = run_blocks(run, corner_header(run), os.path.join(run, "cells.spice"),
-                            tuned_dvc=tuned, noise=False)
+                            tuned=tuned, noise=False)
     runs = {}
     for name, level in (("pos", 0.25), ("neg", -0.25)):
         stimulus = {"level": level, "settle": round(SETTLE + POSITIVE_START / PERIOD), "cycles": COUNT}

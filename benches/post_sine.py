@@ -40,7 +40,7 @@ def main():
     # run's tuned value, no noise
     tuned = tuned_from_run(os.path.join(run, "tuning.txt"), *window)
     parameters = run_blocks(run, corner_header(run), os.path.join(run, "cells.spice"),
-                            tuned_dvc=tuned, noise=False)
+                            tuned=tuned, noise=False)
     stimulus = {"amplitude": AMPLITUDE, "frequency": TONE, "settle": round(FIRST / PERIOD),
                 "cycles": COUNT}
     model, _ = run_model(run, parameters, stimulus, "model_tone")

@@ -118,8 +118,11 @@ def test_combined_swings_both_orders():
 def test_tuned_from_run(tmp_path):
     time = np.linspace(0, 10e-6, 101)
     path = tmp_path / "tuning.txt"
-    np.savetxt(path, np.column_stack([time, 0.08 + 0 * time, time, 0.28 + 1e3 * time]))
-    assert tuned_from_run(path, 2e-6, 4e-6) == pytest.approx(0.203, abs=1e-4)
+    np.savetxt(path, np.column_stack([time, 0.08 + 0 * time, time, 0.28 + 1e3 * time,
+                                      time, 0.9 + 0 * time, time, 1.1 + 0 * time]))
+    tuned = tuned_from_run(path, 2e-6, 4e-6)
+    assert tuned["dvc_tuned_v"] == pytest.approx(0.203, abs=1e-4)
+    assert tuned["vtop_v"] == pytest.approx(0.9) and tuned["vgc_v"] == pytest.approx(1.1)
     with pytest.raises(MeasurementError):
         tuned_from_run(path, 20e-6, 30e-6)
 

@@ -249,23 +249,26 @@ def block_parameters(run, output):
     return parameters
 
 
-def run_blocks(run, header, netlist, tuned_dvc=None, noise=True):
-    """Every block run the model needs, at the corner of header; the parameters. With no
-    tuned value given, a tuning run finds it first."""
+def run_blocks(run, header, netlist, tuned=None, noise=True):
+    """Every block run the model needs, at the corner of header; the parameters. tuned
+    holds the control voltage and the fold biases (dvc_tuned_v, vtop_v, vgc_v); with none
+    given, a tuning run finds them first."""
     run = Path(run)
-    if tuned_dvc is None:
+    if tuned is None:
         deck = block_deck(ROOT / "benches" / "model_tuning.sp", run, header, netlist)
         output = timed(run_ngspice, deck, run / "model_tuning.log")
-        tuned_dvc = read_figures(output, ["dvc_tuned_v"])["dvc_tuned_v"]
+        tuned = read_figures(output, ["dvc_tuned_v", "vtop_v", "vgc_v"])
+    held = {".param dvc=0.2 vtop=1.0 vgc=1.0\n":
+            f".param dvc={tuned['dvc_tuned_v']:.6f} vtop={tuned['vtop_v']:.6f} vgc={tuned['vgc_v']:.6f}\n"}
+    tuned_dvc = tuned["dvc_tuned_v"]
     deck = block_deck(ROOT / "benches" / "model_blocks.sp", run, header, netlist,
-                      blocks_control(), replace={".param dvc=0.2\n": f".param dvc={tuned_dvc:.6f}\n"})
+                      blocks_control(), replace=held)
     parameters = block_parameters(run, timed(run_ngspice, deck, run / "model_blocks.log"))
     parameters["dvc_tuned_v"] = tuned_dvc
     deck = block_deck(ROOT / "benches" / "model_comparator.sp", run, header, netlist)
     timed(run_ngspice, deck, run / "model_comparator.log")
     parameters.update(comparator_parameters(run, vdd_of(header)))
-    deck = block_deck(ROOT / "benches" / "model_kick.sp", run, header, netlist,
-                      replace={".param dvc=0.2\n": f".param dvc={tuned_dvc:.6f}\n"})
+    deck = block_deck(ROOT / "benches" / "model_kick.sp", run, header, netlist, replace=held)
     timed(run_ngspice, deck, run / "model_kick.log")
     time_points, wave = read_wrdata(run / "kick.txt", ["x1p", "x1n", "d1p", "d1n"])
     toggling = time_points >= KICK_START
@@ -392,9 +395,11 @@ def combined_swings(runs):
 
 
 def tuned_from_run(path, first, last):
-    """Mean vc2 - vc1 of a transistor run over its judged record."""
-    time, wave = read_wrdata(path, ["vc1", "vc2"])
+    """Mean vc2 - vc1, vtop and vgc of a transistor run over its judged record."""
+    time, wave = read_wrdata(path, ["vc1", "vc2", "vtop", "vgc"])
     inside = (time >= first) & (time <= last)
     if inside.sum() < 10:
         raise MeasurementError(f"{path}: fewer than 10 points between {first} and {last} s")
-    return float(np.mean(wave["vc2"][inside] - wave["vc1"][inside]))
+    return {"dvc_tuned_v": float(np.mean(wave["vc2"][inside] - wave["vc1"][inside])),
+            "vtop_v": float(np.mean(wave["vtop"][inside])),
+            "vgc_v": float(np.mean(wave["vgc"][inside]))}

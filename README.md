@@ -124,23 +124,26 @@ a leak (summing-node conductance over OTA gain), and clips at its OTA's saturate
 The cell current is a cubic in the cell's input for each resting dac state, fitted to the
 cell's dI/dV. The comparator decides on the rising edge on x2 less the k0 step of the dac
 state, with its offset, and each dac current follows the retimed bit after its measured
-path delay. Input-referred noise from .noise is added as white noise in the band, drawn
+path delay. x1 is the integrator's charge over C1 plus a decaying kick at each dac step,
+the part of the step that reaches the OTA's output through C1 before its second stage
+responds. Input-referred noise from .noise is added as white noise in the band, drawn
 from a fixed seed. `model/model_tb.sv` runs the model with `rtl/waitune_logic.sv` in
 Icarus.
 
 | parameter | block run (benches/model.py, at the corner) |
 |---|---|
-| tuned VC2 - VC1 | model_tuning.sp, the tuning loop's transient |
+| tuned VC2 - VC1, vtop and vgc | model_tuning.sp, the tuning loop's transient; the other decks hold these values |
 | cell cubics, int1 and int2 | model_blocks.sp, dc sweeps of each cell with its fold, dac resting in each state |
 | C1, C2 | model_blocks.sp, one MIM unit of each at 10 MHz, times the units of the level |
 | OTA gain and swing, summing-node conductance | model_blocks.sp, open-loop and overdriven dc sweeps |
 | dac and return path delay | model_blocks.sp, a short transient of the retiming flop, switches and quad gates, and the cell current's phase at 10 MHz |
+| x1's kick at a dac step | model_kick.sp, the extracted int1 with its OTA and int2's load, dac lines toggling every cycle |
 | k0 step, offset, sense | model_comparator.sp, two threshold ramps |
 | noise | noise.sp at the tuned value, at the corner's temperature |
 
 The model bench prints `sndr_db` from a Blackman-Harris FFT of 65536 bits with a -6 dBFS
 tone on bin 123 (60.06 kHz), over bins 5 to 512 (250 kHz). The ones and sine benches run
-the model at their own corner with their own block runs, at the tuned value of their own
+the model at their own corner with their own block runs, at the tuned values of their own
 transistor run and without noise (devices are silent in a transient), and print
 model_delta and the swing comparisons.
 

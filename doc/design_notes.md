@@ -789,6 +789,13 @@ without it the same sweeps took a third of the time with no stepping. model_bloc
 runs without KLU, and both dac states are one nested sweep, because each `reset` after an
 `alterparam` cost more than the analyses.
 
+**The tuning cell dominated the cell sweeps.** With wt_tune in model_blocks.sp for vtop and
+vgc, every point of the cell sweeps also solved the replica, its switched capacitor and
+its drain loop. The tuning run now prints vtop and vgc with the tuned control voltage, the
+ones and sine runs take all three from their own transient, and the block decks hold them
+with sources. The drain loop sets vtop from the replica alone, so a held vtop is what the
+cells see in the modulator.
+
 **The comparator flickers at its threshold.** Over a slow ramp the decision turned over,
 back and over again within one 3 mV step. The threshold is taken as the middle of the
 span between the last decision of one kind and the first of the other, which must be
@@ -803,9 +810,14 @@ model's at the same corner and input (rows model_swing_ones and model_swing_sine
 
 **The transistor x1 kicks the wrong way at each dac step.** For about 5 ns after each
 dac transition x1 moves 60 to 90 mV away from where the step takes it, because the current
-step first flows through C1 into the OTA's output before its second stage responds. The
-model's integrator is ideal apart from its leak and clip, so its x1 peak reads 0.44 V
-against 0.52 V on the transistors at tt (15 %), while the rms swings agree within 7 %.
+step first flows through C1 into the OTA's output before its second stage responds. With
+an ideal integrator the model's x1 peak read 0.44 V against 0.52 V on the transistors at
+tt (15 %), and 0.51 against 0.63 V in the tone run (18.7 %), while the rms swings agreed
+within 7 %. The model now adds the kick to x1: model_kick.sp toggles the dac lines of the
+extracted int1 every cycle, with int2's quads as x1's load, and the kick's peak above the
+new slope (79 mV at tt) and the time constant that keeps its area (2.4 ns) go into the
+model, where int2 sees it too. The worst swing error at tt is then 5.7 % in the ones run
+and 9.1 % in the tone run (x1 peak, rerun of the post scripts on the same transistor runs).
 
 ## Logic
 
