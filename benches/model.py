@@ -41,9 +41,7 @@ def main():
     print(f"swing2_v = {parameters['swing2']:.4f}")
     print(f"k0_v = {parameters['k0_v']:.4f}")
     print(f"offset_mv = {1e3 * parameters['offset_v']:.3f}")
-    print(f"delay1_ns = {1e9 * parameters['x1_delay']:.4f}")
-    print(f"line_fold_delay1_ns = {1e9 * (parameters['line_delay1'] + parameters['fold_delay1']):.4f}")
-    print(f"kick1_mv = {1e3 * parameters['kick1']:.2f}")
+    print(f"delay1_ns = {1e9 * (parameters['line_delay1'] + parameters['fold_delay1']):.4f}")
     print(f"delay2_ns = {1e9 * (parameters['line_delay2'] + parameters['fold_delay2']):.4f}")
     print(f"vn_uvrms = {1e6 * parameters['vn']:.2f}")
     return 0

@@ -133,7 +133,7 @@ def test_plusargs_dac_states_in_order():
                   "c1": 1, "c2": 1, "leak1": 0, "leak2": 0, "swing1": 1, "swing2": 1,
                   "k0_v": 0.16, "offset_v": 0, "sense": 1, "line_delay1": 1e-9,
                   "fold_delay1": 0.5e-9, "line_delay2": 1e-9, "fold_delay2": 0, "vn": 0,
-                  "kick1": 0.08, "kick_tau1": 2.5e-9, "x1_delay": 1.5e-9}
+                  "kick1": 0.08, "kick_tau1": 2.5e-9}
     args = plusargs(parameters)
     assert "+cell1_0=1" in args and "+cell1_4=5" in args and "+cell1_7=8" in args
     assert "+delay1=1.5e-09" in args
@@ -141,14 +141,13 @@ def test_plusargs_dac_states_in_order():
 
 # KICK AT THE DAC STEPS
 
-def triangle_with_kicks(height, tau, delay=2e-9, steps=8, period=31.25e-9, slope=7e6):
+def triangle_with_kicks(height, tau, steps=8, period=31.25e-9, slope=7e6):
     time = np.arange(0, steps * period, 0.05e-9)
     line = np.where((time // period) % 2 == 0, 0.5, -0.5)
-    current = np.where(((time - delay) // period) % 2 == 0, 0.5, -0.5)
     x1 = np.zeros_like(time)
     for k in range(1, time.size):
-        x1[k] = x1[k - 1] - slope * current[k - 1] * 2 * (time[k] - time[k - 1])
-    for at in np.arange(1, steps) * period + delay:
+        x1[k] = x1[k - 1] - slope * line[k - 1] * 2 * (time[k] - time[k - 1])
+    for at in np.arange(1, steps) * period:
         rising = line[np.searchsorted(time, at + 1e-12)] > 0
         after = time >= at
         x1[after] += (1 if rising else -1) * height * np.exp(-(time[after] - at) / tau)
@@ -157,10 +156,9 @@ def triangle_with_kicks(height, tau, delay=2e-9, steps=8, period=31.25e-9, slope
 
 def test_kick_known_height_and_time_constant():
     time, x1, line = triangle_with_kicks(0.08, 2.5e-9)
-    height, tau, delay = kick(time, x1, line)
+    height, tau = kick(time, x1, line)
     assert height == pytest.approx(0.08, rel=0.05)
     assert tau == pytest.approx(2.5e-9, rel=0.1)
-    assert delay == pytest.approx(2e-9, abs=0.1e-9)
 
 
 def test_kick_of_the_wrong_sign_reads_none():

@@ -161,13 +161,12 @@ KICK_START = 20.2e-9   # model_kick.sp's lines leave vcm at 20 ns
 
 
 def kick(time, x1, line, first=2, before=(12e-9, 1e-9), after=(14e-9, 29e-9)):
-    """x1 at each dac step: the delay from the line's crossing to where the old and new
-    slopes meet, the wrong-way kick's peak above the new slope there, signed for a step of
-    the line upward, and the time constant that keeps the kick's area."""
+    """Wrong-way kick of x1 at each dac step: its peak above the new slope's line, signed
+    for a step of the line upward, and the time constant that keeps its area."""
     _, instants, levels = crossings(time, line, 0.0)
     if instants.size < first + 2:
         raise MeasurementError(f"{instants.size} dac steps, fewer than {first + 2}")
-    peaks, areas, delays = [], [], []
+    peaks, areas = [], []
     for at, level in zip(instants[first:-1], levels[first:-1]):
         sign = 1 if level == 1 else -1
         old = (time >= at - before[0]) & (time <= at - before[1])
@@ -179,7 +178,6 @@ def kick(time, x1, line, first=2, before=(12e-9, 1e-9), after=(14e-9, 29e-9)):
         if np.sign(slope_old) == np.sign(slope_new):
             raise MeasurementError(f"x1 does not turn at the dac step at {at:.4g} s")
         turn = (offset_new - offset_old) / (slope_old - slope_new)
-        delays.append(turn - at)
         span = (time >= turn) & (time <= at + after[0])
         excess = sign * (x1[span] - (slope_new * time[span] + offset_new))
         if excess.size < 5:
@@ -188,12 +186,9 @@ def kick(time, x1, line, first=2, before=(12e-9, 1e-9), after=(14e-9, 29e-9)):
         clipped = np.clip(excess, 0, None)
         areas.append(float(np.sum(0.5 * (clipped[1:] + clipped[:-1]) * np.diff(time[span]))))
     peak = float(np.mean(peaks))
-    delay = float(np.mean(delays))
-    if not 0 < delay < after[0]:
-        raise MeasurementError(f"x1 turns {delay:.3g} s after the dac step")
     if peak <= 0:
-        return 0.0, 1e-9, delay
-    return peak, float(np.mean(areas)) / peak, delay
+        return 0.0, 1e-9
+    return peak, float(np.mean(areas)) / peak
 
 
 def block_parameters(run, output):
@@ -277,7 +272,7 @@ def run_blocks(run, header, netlist, tuned=None, noise=True):
     timed(run_ngspice, deck, run / "model_kick.log")
     time_points, wave = read_wrdata(run / "kick.txt", ["x1p", "x1n", "d1p", "d1n"])
     toggling = time_points >= KICK_START
-    parameters["kick1"], parameters["kick_tau1"], parameters["x1_delay"] = kick(
+    parameters["kick1"], parameters["kick_tau1"] = kick(
         time_points[toggling], (wave["x1p"] - wave["x1n"])[toggling],
         (wave["d1p"] - wave["d1n"])[toggling])
     if noise:
@@ -334,7 +329,7 @@ def plusargs(parameters):
         "swing1": parameters["swing1"], "swing2": parameters["swing2"],
         "k0": parameters["k0_v"], "offset": parameters["offset_v"],
         "sense": parameters["sense"],
-        "delay1": parameters["x1_delay"],
+        "delay1": parameters["line_delay1"] + parameters["fold_delay1"],
         "delay2": parameters["line_delay2"] + parameters["fold_delay2"],
         "vn": parameters["vn"], "band": BAND, "fs": FS,
         "kick1": parameters["kick1"], "kick_tau1": parameters["kick_tau1"],
