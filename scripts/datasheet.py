@@ -372,8 +372,19 @@ def blob_hashes(root, commit, paths, cache):
     return found
 
 
-def provenance(root, inputs):
-    """The commit whose files match every committed input that report.json hashes."""
+def run_checkout(run):
+    """HEAD of the git checkout that holds the run folder, or None outside one."""
+    try:
+        done = subprocess.run(["git", "-C", run, "rev-parse", "--short", "HEAD"],
+                              capture_output=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        return None
+    return done.stdout.decode().strip() or None
+
+
+def provenance(root, inputs, run=None):
+    """The commit whose files match every committed input that report.json hashes: the
+    run folder's own checkout where it lies in one and matches, else the newest match."""
     if not inputs:
         raise DatasheetError("report.json lists no inputs, so the run's commit is unknown")
     head = git(root, "rev-parse", "--short", "HEAD").strip()
@@ -393,14 +404,21 @@ def provenance(root, inputs):
         differ = [path for path in committed if at_head.get(path) != inputs[path]]
         raise DatasheetError(f"no commit up to HEAD ({head}) holds the run's inputs; at HEAD "
                              f"these differ: {', '.join(differ)}")
-    named = matches[0]
-    how = [f"The commit is taken from the run. Its {len(committed)} committed inputs, as "
-           f"report.json hashes them, match the files of {named} by sha256."]
+    checkout = run_checkout(run) if run else None
+    if checkout in matches:
+        named = checkout
+        how = [f"The commit is that of the checkout that holds the run folder. Its "
+               f"{len(committed)} committed inputs, as report.json hashes them, match the "
+               f"files of {named} by sha256."]
+    else:
+        named = matches[0]
+        how = [f"The commit is taken from the run. Its {len(committed)} committed inputs, as "
+               f"report.json hashes them, match the files of {named} by sha256."]
     if named != head:
         how.append(f"HEAD at generation was {head}.")
     if len(matches) > 1:
-        how.append(f"{len(matches) - 1} older commits, the oldest {matches[-1]}, hold the same "
-                   f"inputs, and {named} is the newest.")
+        how.append(f"{len(matches)} commits, from {matches[-1]} to {matches[0]}, hold the same "
+                   f"inputs.")
     if uncommitted:
         if len(uncommitted) == 1:
             how.append(f"{uncommitted[0]} is not a committed file, so it was not compared.")
@@ -690,7 +708,7 @@ def build(run, out, root=ROOT, config=CONFIG):
     picture = os.path.join(root, LAYOUT_PICTURE)
     if not os.path.isfile(picture):
         raise DatasheetError(f"no layout picture {picture}")
-    commit, how = provenance(root, report["inputs"])
+    commit, how = provenance(root, report["inputs"], run)
 
     table, summary = row_lines(rows, values, items, entries, run)
     by_name = {row.name: row for row in rows}

@@ -309,6 +309,31 @@ def test_the_commit_is_found_from_the_inputs(tmp_path):
         provenance(str(tmp_path), {"deck.sp": "f" * 64})
 
 
+def test_the_run_folder_checkout_names_the_commit(tmp_path):
+    repo = tmp_path / "repo"
+    repo.mkdir()
+    git(repo, "init", "-q")
+    (repo / "deck.sp").write_text("same\n")
+    git(repo, "add", "deck.sp")
+    git(repo, "commit", "-q", "-m", "first")
+    (repo / "notes.md").write_text("later\n")
+    git(repo, "add", "notes.md")
+    git(repo, "commit", "-q", "-m", "second")
+    older = subprocess.run(["git", "-C", str(repo), "rev-parse", "--short", "HEAD~1"],
+                           capture_output=True, check=True, text=True).stdout.strip()
+    newer = subprocess.run(["git", "-C", str(repo), "rev-parse", "--short", "HEAD"],
+                           capture_output=True, check=True, text=True).stdout.strip()
+    clone = tmp_path / "clone"
+    subprocess.run(["git", "clone", "-q", str(repo), str(clone)], check=True)
+    subprocess.run(["git", "-C", str(clone), "checkout", "-q", older], check=True)
+    run = clone / "build" / "signoff"
+    run.mkdir(parents=True)
+    inputs = {"deck.sp": hashlib.sha256(b"same\n").hexdigest()}
+    assert provenance(str(repo), inputs)[0] == newer
+    named, how = provenance(str(repo), inputs, str(run))
+    assert named == older and "checkout that holds the run folder" in how
+
+
 def test_an_empty_run_folder_fails(tmp_path, capsys):
     assert main([str(tmp_path), "--out", str(tmp_path / "doc")]) == 1
     assert "cannot be read" in capsys.readouterr().err

@@ -302,7 +302,7 @@ when no Python at hand has it, and Icarus from Debian's packages when it is miss
 
 | command | what it does |
 |---|---|
-| `make` | the whole modulator on transistors at typical: ones and sine; a row that `signoff/pending` lists as not built does not stop it, any other open row or a failed run does |
+| `make` | the whole modulator on transistors at typical: ones and sine; a failed run or an open row that `signoff/pending` does not list stops it |
 | `make layout` | build/gds/wt_int1.gds from `layout/wt_int1.py` |
 | `make test` | what CI runs: the layout, the logic, the measurement tests, `signoff/pending`, then `signoff run` on `signoff/wt_int1.toml` and on `signoff/waitune.toml` |
 | `make model` | the comparator and model benches at tt (`CORNER=ss_cold` and so on for others) |
@@ -316,8 +316,10 @@ quiet machine with eight cores: 41.9 min of wall time and 155.3 CPU-minutes (use
 system 67 s, /usr/bin/time), exit 0, SIGNOFF PASS for wt_int1 and SIGNOFF OPEN for the
 modulator. That is over the sign-off's budget of 150 CPU-minutes (listed in
 `signoff/pending`); on a 2-core machine the same work takes about 80 minutes. The
-sign-off runs at most four simulations at a time. The commits after 5cff440 change only
-the README, the design notes, `signoff/pending` and the generated datasheet. The sign-off
+sign-off runs at most four simulations at a time. The commits after 5cff440 change the README,
+the design notes, `signoff/pending` and the generated datasheet, and make the datasheet
+generator name the run folder's own checkout as its commit (with a test); pytest passes
+on them, and the whole CI was not run again. The sign-off
 of e3b5975, before the model, the logic and the flow, took 31.8 min and 123.8
 CPU-minutes.
 
@@ -350,4 +352,5 @@ at tt) was not rerun outside CI since commit 459cd91.
 ## Open items
 
 `signoff/pending` lists every row not met yet with its best figure, every crossing
-finding, and every row, cell and planted fault not built yet. CI prints it.
+finding, the sign-off's CPU budget and the start-up figure at the end of its record.
+Every row, cell and planted fault of the specification is built. CI prints the list.
