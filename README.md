@@ -317,9 +317,10 @@ system 67 s, /usr/bin/time), exit 0, SIGNOFF PASS for wt_int1 and SIGNOFF OPEN f
 modulator. That is over the sign-off's budget of 150 CPU-minutes (listed in
 `signoff/pending`); on a 2-core machine the same work takes about 80 minutes. The
 sign-off runs at most four simulations at a time. The commits after 5cff440 change the README,
-the design notes, `signoff/pending` and the generated datasheet, and make the datasheet
-generator name the run folder's own checkout as its commit (with a test); pytest passes
-on them, and the whole CI was not run again. The sign-off
+the design notes (restored from a text replacement that had filled them with repeated
+lines), `signoff/pending` and the generated datasheet, and make the datasheet generator
+name the run folder's own checkout as its commit (with a test); pytest passes on them,
+and the whole CI was not run again. The sign-off
 of e3b5975, before the model, the logic and the flow, took 31.8 min and 123.8
 CPU-minutes.
 
