@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from waitune_meas.command_bench import environment  # noqa: E402
+from waitune_meas.command_bench import environment, run  # noqa: E402
 from waitune_meas.logic import (KIT_DEFINES, MODEL, RTL, kit_models, read_count,  # noqa: E402
                                 simulate, synthesise)
 from waitune_meas.waveform import MeasurementError  # noqa: E402
@@ -33,8 +33,4 @@ def main(model=MODEL):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, OSError) as err:
-        print(f"logic_bench: {err}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run("logic_bench", main))

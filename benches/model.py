@@ -6,10 +6,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from waitune_meas.command_bench import environment  # noqa: E402
+from waitune_meas.command_bench import environment, run  # noqa: E402
 from waitune_meas.loop_model import BAND, CELL_SPAN, FS, gm_error_pct, run_blocks, run_model  # noqa: E402
 from waitune_meas.spectrum import power_spectrum, sndr_db  # noqa: E402
-from waitune_meas.waveform import MeasurementError  # noqa: E402
 
 CYCLES = 65536
 TONE_BIN = 123              # 60.06 kHz, a prime bin
@@ -48,8 +47,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasurementError, OSError) as err:
-        print(f"model: {err}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run("model", main))

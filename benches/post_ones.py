@@ -11,7 +11,7 @@ from waitune_meas.command_bench import corner_header  # noqa: E402
 from waitune_meas.logic import (KIT_DEFINES, ROOT, RTL, SYNTHESIS, kit_models,  # noqa: E402
                                 read_count, simulate, write_events)
 from waitune_meas.loop_model import (combined_swings, run_blocks, run_model,  # noqa: E402
-                                     swing_errors, tuned_from_run)
+                                     report_swings, tuned_from_run)
 from waitune_meas.waveform import (MeasurementError, average, bits, crossings,  # noqa: E402
                                    drawn_power, fraction_of_ones, read_wrdata, source_power)
 
@@ -92,11 +92,7 @@ def model_comparison(run, streams, swings, windows):
     print(f"model_delta = {delta:.5f}")
 
     model = combined_swings([figures for figures, _ in runs.values()])
-    errors = swing_errors(model, swings)
-    for name in errors:
-        print(f"model_{name} = {model[name]:.4f}")
-        print(f"swing_error_{name[:-2]}_pct = {errors[name]:.2f}")
-    print(f"swing_error_pct = {max(errors.values()):.2f}")
+    report_swings(model, swings)
 
 
 def replay_signals(time, dout, vdd):

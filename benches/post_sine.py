@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from waitune_meas.command_bench import corner_header  # noqa: E402
-from waitune_meas.loop_model import run_blocks, run_model, swing_errors, tuned_from_run  # noqa: E402
+from waitune_meas.loop_model import report_swings, run_blocks, run_model, tuned_from_run  # noqa: E402
 from waitune_meas.waveform import average, bits, gain_db, read_wrdata  # noqa: E402
 
 PERIOD = 31.25e-9
@@ -44,11 +44,7 @@ def main():
     stimulus = {"amplitude": AMPLITUDE, "frequency": TONE, "settle": round(FIRST / PERIOD),
                 "cycles": COUNT}
     model, _ = run_model(run, parameters, stimulus, "model_tone")
-    errors = swing_errors(model, swings)
-    for name in errors:
-        print(f"model_{name} = {model[name]:.4f}")
-        print(f"swing_error_{name[:-2]}_pct = {errors[name]:.2f}")
-    print(f"swing_error_pct = {max(errors.values()):.2f}")
+    report_swings(model, swings)
 
 
 if __name__ == "__main__":

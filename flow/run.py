@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from waitune_meas.flow_reports import (corner_figures, layout_violations,  # noqa: E402
                                        route_violations)
+from waitune_meas.command_bench import run as run_command  # noqa: E402
 from waitune_meas.waveform import MeasurementError  # noqa: E402
 
 FLOW = ROOT / "flow"
@@ -118,8 +119,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv))
-    except MeasurementError as err:
-        print(f"flow: {err}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_command("flow", main, sys.argv))

@@ -163,15 +163,19 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
-def main(name, *args, **kwargs):
-    """cut_bench's figures printed for signoff, or the failure on stderr; the exit status."""
+def run(name, function, *args, **kwargs):
+    """Exit status of a command bench: function's own (0 for none), or 1 with its failure
+    on stderr."""
     try:
-        figures = cut_bench(*args, **kwargs)
+        return function(*args, **kwargs) or 0
     except (MeasurementError, OSError) as err:
         print(f"{name}: {err}", file=sys.stderr)
         return 1
-    report(figures)
-    return 0
+
+
+def main(name, *args, **kwargs):
+    """cut_bench's figures printed for signoff, or the failure on stderr; the exit status."""
+    return run(name, lambda: report(cut_bench(*args, **kwargs)))
 
 
 # PLAIN BLOCK DECKS

@@ -385,6 +385,15 @@ def swing_errors(model, transistors):
     return errors
 
 
+def report_swings(model, transistors):
+    """Print the model's swings, each one's error against the transistors and the worst."""
+    errors = swing_errors(model, transistors)
+    for name in errors:
+        print(f"model_{name} = {model[name]:.4f}")
+        print(f"swing_error_{name[:-2]}_pct = {errors[name]:.2f}")
+    print(f"swing_error_pct = {max(errors.values()):.2f}")
+
+
 def combined_swings(runs):
     """Peak and rms swings over several equal-length model runs taken as one record."""
     combined = {}
