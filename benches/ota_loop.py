@@ -17,5 +17,5 @@ def ota_current(cells):
 
 
 if __name__ == "__main__":
-    sys.exit(main("ota_loop", DECK, "wt_int1", "wt_int1_otacut", OTA_INPUT, ("g1p", "g1n"),
+    sys.exit(main("ota_loop", DECK, [("wt_int1", "wt_int1_otacut", OTA_INPUT, ("g1p", "g1n"))],
                   FIGURES, ota_current))

@@ -5,13 +5,13 @@ import pytest
 
 from waitune_meas.command_bench import (FAILURE, bench_cells, instance_models, kit_root,
                                         read_figures)
-from waitune_meas.netlist import (CM_SENSE, OTA_INPUT, NetlistError, cut_gates, ngspice_device,
-                                  read_subckts, supply_devices, tokens)
+from waitune_meas.netlist import (CM_SENSE, INT2_CM_SENSE, OTA_INPUT, NetlistError, cut_gates,
+                                  ngspice_device, read_subckts, supply_devices, tokens)
 from waitune_meas.waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
 FLAT = ROOT / "tests" / "cases" / "wt_int1_flat.spice"
-LEVEL_CELLS = ["wt_int1", "wt_ota", "wt_cmloop", "wt_fold", "wt_quad"]
+LEVEL_CELLS = ["wt_int1", "wt_int2", "wt_ota", "wt_cmloop", "wt_fold", "wt_quad"]
 
 
 def schematic():
@@ -87,6 +87,16 @@ def test_schematic_cut_moves_the_block_pins(cut, block):
     assert copy.instance(block).nodes[:2] == ["gp", "gn"]
     assert cells["wt_int1"].instance(block).nodes[:2] == ["s1p", "s1n"]
     assert read_subckts(copy.text())["wt_int1_cut"].ports == copy.ports
+
+
+def test_int2_cut_moves_its_own_sense_pins():
+    cells = schematic()
+    copy, moves = cut_gates(cells, "wt_int2", "wt_int2_cut", INT2_CM_SENSE, ("kp", "kn"))
+    assert moves == [("xcm", "s2p", "kp"), ("xcm", "s2n", "kn")]
+    assert list(changed(cells["wt_int2"], copy)) == ["xcm"]
+    assert copy.instance("xcm").nodes[2:4] == ["s2p", "s2n"]
+    with pytest.raises(NetlistError, match="first pins"):
+        cut_gates(cells, "wt_int2", "wt_int2_cut", CM_SENSE, ("kp", "kn"))
 
 
 @pytest.mark.parametrize("cut, devices", [(OTA_INPUT, {"x75": "s1p", "x17": "s1n"}),

@@ -117,12 +117,13 @@ def environment(name):
     return value
 
 
-def cut_bench(template, cell, copy, cut, ports, names, replace=None):
-    """Run the deck template around the cut copy of cell and return its figures.
+def cut_bench(template, cuts, names, replace=None):
+    """Run the deck template around cut copies of cells and return its figures.
 
-    The template names the copy as its subcircuit. replace, given the supplied cells,
-    returns words of the template and the text that stands for each (device names); every
-    word must occur once.
+    cuts holds (cell, copy, cut, ports) for each copy: a cell that signoff supplies is cut
+    in that view, any other in the project's cells. The template names each copy as its
+    subcircuit. replace, given the supplied cells, returns words of the template and the
+    text that stands for each (device names); every word must occur once.
     """
     run = Path(environment("SIGNOFF_DIR"))
     header_path = environment("SIGNOFF_HEADER")
@@ -131,9 +132,16 @@ def cut_bench(template, cell, copy, cut, ports, names, replace=None):
     supplied = read_subckts(_read(netlist_path))
     root = Path(__file__).resolve().parents[1]
 
-    cut_cell, moves = cut_gates(supplied, cell, copy, cut, ports)
-    for card, old, new in moves:
-        print(f"cut: {card} gate moved from {old} to port {new}", flush=True)
+    copies = {}
+    for cell, copy, cut, ports in cuts:
+        if cell.lower() in supplied:
+            source = supplied
+        else:
+            source = read_subckts(_read(root / "cells" / f"{cell}.spice"))
+        cut_cell, moves = cut_gates(source, cell, copy, cut, ports)
+        for card, old, new in moves:
+            print(f"cut: {cell} {card} gate moved from {old} to port {new}", flush=True)
+        copies[copy.lower()] = cut_cell
 
     deck = _read(template)
     for word, text in (replace(supplied) if replace else {}).items():
@@ -141,16 +149,21 @@ def cut_bench(template, cell, copy, cut, ports, names, replace=None):
             raise MeasurementError(f"{template}: {word} occurs {deck.count(word)} times, not once")
         deck = deck.replace(word, text)
     models = instance_models(deck)
-    if copy.lower() not in models:
-        raise MeasurementError(f"{template} has no instance of {copy}")
-    needed = bench_cells(models, set(supplied) | {copy.lower()}, root / "cells", kit_root(header))
+    for copy, cut_cell in copies.items():
+        if copy not in models:
+            raise MeasurementError(f"{template} has no instance of {copy}")
+        models += [card.model.lower() for card in cut_cell.cards
+                   if card.name.startswith("x") and card.model]
+    needed = bench_cells(models, set(supplied) | set(copies), root / "cells", kit_root(header))
 
-    (run / f"{copy}.spice").write_text(cut_cell.text() + "\n")
+    includes = [header_path, str(netlist_path)]
+    for copy, cut_cell in copies.items():
+        (run / f"{copy}.spice").write_text(cut_cell.text() + "\n")
+        includes.append(str(run / f"{copy}.spice"))
     (run / "bench_cells.spice").write_text(
         "\n\n".join(subckt.text() for subckt in needed.values()) + "\n")
+    includes.append(str(run / "bench_cells.spice"))
     title, _, body = deck.partition("\n")
-    includes = [header_path, str(netlist_path),
-                str(run / f"{copy}.spice"), str(run / "bench_cells.spice")]
     deck_path = run / Path(template).name
     deck_path.write_text("\n".join([title] + [f".include {path}" for path in includes] + [body]))
 

@@ -136,6 +136,7 @@ class Cut:
 
 OTA_INPUT = Cut("xota")
 CM_SENSE = Cut("xcm")
+INT2_CM_SENSE = Cut("xcm", ("s2p", "s2n"))
 
 
 def cut_gates(cells, cell, name, cut, ports):
