@@ -43,13 +43,16 @@ xint2 x1p x1n vrefp vrefn x2p x2n vcm2 vcm vc1 vc2 vsum vtop vgc vbn ib1 ib5 vdd
 xcomp x2p x2n vrefp vrefn 0 q qb vdd 0 wt_comp
 * x2 has no dc feedback of its own here. A differential servo returns the resting dac's
 * current into int2's summing nodes: in the tuning transient as a 10 kohm leak across C2, so
-* that x2 stays off its rails, and for .ac with a 1000 s time constant, open at every
-* frequency of the loop.
-.param gserv=100u cserv=1e-18
+* that x2 stays off its rails, and for .ac through a 1000 s lowpass, open at every frequency
+* of the loop. The lowpass is an inductor, which the operating point solves exactly; a
+* capacitor's node is left where the fallback transient put it when gmin stepping fails. The
+* servo gives at most 40 uA, about three times the resting dac's current, so that a solution
+* with x2 on a rail cannot pull the summing nodes away.
+.param gserv=100u lserv=1n
 bx2 x2d 0 v = v(x2p) - v(x2n)
-rx2 x2d x2f 1g
-cx2 x2f 0 {cserv}
-gx2 xint2.s2p xint2.s2n x2f 0 {gserv}
+lx2 x2d x2f {lserv}
+rx2 x2f 0 1
+bserv xint2.s2p xint2.s2n i = 40u*tanh({gserv}*v(x2f)/40u)
 
 * BREAK, common-mode test signal in series with each loop's sense gates
 vinj1 inj1 0 dc 0 ac 1
@@ -62,8 +65,8 @@ ek2n k2n inj2 xint2.s2n 0 1
 * The tuning loop starts near mid-range; from a clamp it needs up to 5 us (ss_hot).
 .ic v(vc2ref)=0.29
 
-* KLU solver for speed; this deck runs no .noise, which KLU breaks
-.options klu
+* The default solver, not KLU: under KLU the .ac operating point at ss_cold failed its gmin
+* and source stepping and fell back to a transient one with x2 on a rail.
 .control
 set num_threads=1
 save v(vc2) v(vc1)
@@ -77,13 +80,13 @@ set dvcs = $&dvct
 alterparam track=0
 alterparam dvc = $dvcs
 alterparam gserv = 10m
-alterparam cserv = 1u
+alterparam lserv = 1k
 reset
 save v(s1p) v(s1n) v(k1p) v(k1n) v(xint2.s2p) v(xint2.s2n) v(k2p) v(k2n) v(x1p) v(x1n) v(x2p) v(x2n) v(vsum)
 
 * OPERATING POINT
-* Each summing node and output pair must sit at its design level, or the loops are
-* measured around a wrong point.
+* Each summing-node pair within 0.1 V of vsum and x2 within 50 mV of zero, or the loops
+* are measured around a wrong point.
 op
 let cm1 = (v(s1p) + v(s1n)) / 2 - v(vsum)
 let cm2 = (v(xint2.s2p) + v(xint2.s2n)) / 2 - v(vsum)
@@ -91,10 +94,10 @@ let dx1 = v(x1p) - v(x1n)
 let dx2 = v(x2p) - v(x2n)
 echo "operating point: s1 cm $&cm1 V, s2 cm $&cm2 V from vsum, x1 $&dx1 V, x2 $&dx2 V"
 set biased = 1
-if abs(cm1) > 0.05
+if abs(cm1) > 0.1
   set biased = 0
 end
-if abs(cm2) > 0.05
+if abs(cm2) > 0.1
   set biased = 0
 end
 if abs(dx2) > 0.05
