@@ -9,7 +9,10 @@ xd2 da db dacn dacp vc1 vc2 vss wt_quad w=2 l=8
 * RETURN PATH, 88 uA of quad current a side plus 20 uA through the cascodes
 xf da db s2n s2p vtop vgc vdd vss wt_fold wt=92 wc=18
 * base sinks at one fifth: at full strength the loop rested 77 mV low at ss_hot_rc_low
-xcm s2p s2n s2p s2n vsum vbn ibc vdd vss wt_cmloop s=1.2 kb=0.2
+* The cm loop crosses at 20 to 40 MHz on about 1.3 pF a side, so its trim mirror is 1 um
+* long, which puts the vtrim pole well above that. The sinks' extra flicker reaches the
+* input only through int1's gain.
+xcm s2p s2n s2p s2n vsum vbn ibc vdd vss wt_cmloop s=1.2 kb=0.2 lt=1
 
 * INTEGRATOR, b1 = 0.75 from x1 and b2 = 0.375 from the dac
 * 40 uA output sinks, against about 24 uA of peak int2 current through C2, and its own

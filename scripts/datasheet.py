@@ -21,6 +21,7 @@ import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+from waitune_meas.command_bench import read_figures  # noqa: E402
 from waitune_meas.spectrum import BLACKMAN_HARRIS, LOBE  # noqa: E402
 from waitune_meas.waveform import MeasurementError, bits, read_wrdata  # noqa: E402
 
@@ -672,6 +673,30 @@ def row_lines(rows, values, items, entries, run):
     return md_table(header, lines), summary
 
 
+CM_LOOPS = [("int1", "pm_int1_deg", "ugb_int1_mhz"), ("int2", "pm_int2_deg", "ugb_int2_mhz")]
+
+
+def cm_loop_table(run, values):
+    """Each summing-node common-mode loop's margin and crossover at every corner of the pm_cm
+    row, read from the cm_loop run's own output; the row's value must be the lower margin."""
+    if not values:
+        raise DatasheetError("row pm_cm has no values, so its loops cannot be listed")
+    names = [name for _, pm, ugb in CM_LOOPS for name in (pm, ugb)]
+    lines = []
+    for value in values:
+        output = read_text(os.path.join(run_folder(run, "cm_loop", value.where), "command.log"),
+                           "cm_loop output")
+        figures = read_figures(output, names)
+        lowest = min(figures[pm] for _, pm, _ in CM_LOOPS)
+        if abs(lowest - value.value) > 1e-3 * max(1.0, abs(value.value)):
+            raise DatasheetError(f"cm_loop at {value.where}: pm_cm reads {value.value}, its loops "
+                                 f"{', '.join(fmt(figures[pm]) for _, pm, _ in CM_LOOPS)}")
+        lines.append([value.where] + [fmt(figures[name]) for name in names])
+    header = ["corner"] + [f"{loop} {what}" for loop, _, _ in CM_LOOPS
+                           for what in ("margin, deg", "crossover, MHz")]
+    return md_table(header, lines)
+
+
 def crossing_items(entries):
     found = [(key, short_reason(reason, 220)) for key, reason in entries
              if key.startswith("crossing_")]
@@ -731,6 +756,7 @@ def build(run, out, root=ROOT, config=CONFIG):
         if len(sine) != 1 or sine[0].corner not in vdd:
             raise DatasheetError("the sine_gain row should hold one value at a named corner")
         plot_sine(run, sine[0], vdd[sine[0].corner], os.path.join(work, "datasheet_sine.png"))
+        loops = cm_loop_table(run, measured("pm_cm"))
 
         ranges, corner_table = conditions(corners)
         fields = {
@@ -741,6 +767,7 @@ def build(run, out, root=ROOT, config=CONFIG):
             "ranges": ranges,
             "corners": corner_table,
             "rows": table,
+            "cm_loops": loops,
             "spectrum_corner": sndr.where,
             "spectrum_sndr": f"{sndr.value:.1f}",
             "layout_picture": os.path.relpath(picture, os.path.abspath(out)),

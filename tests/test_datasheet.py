@@ -5,12 +5,14 @@ import subprocess
 import numpy as np
 import pytest
 
-from scripts.datasheet import (DatasheetError, Row, Value, dbfs, fill, folder_name, gm_curve,
+from scripts.datasheet import (DatasheetError, Row, Value, cm_loop_table, dbfs, fill, folder_name,
+                               gm_curve,
                                integrated_uvrms, main, margin, noise_density, parse_pending,
                                pending_for_row, port_table, provenance, read_ports, read_report,
                                read_spectrum, read_values, short_reason, spectrum_sndr, status,
                                typical, worst)
 from waitune_meas.spectrum import power_spectrum, sndr_db
+from waitune_meas.waveform import MeasurementError
 
 ROWS = [
     Row("noise", "noise.vn_uvrms", None, 70, "uVrms", False, False),
@@ -263,6 +265,52 @@ def test_noise_integrates_to_its_rms(tmp_path):
 
 
 # PORTS AND TEMPLATE
+
+# COMMON-MODE LOOPS
+
+def cm_run(tmp_path, corner, text):
+    folder = tmp_path / "spec" / "cm_loop" / corner
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def cm_output(pm1, pm2):
+    return (f"cut: wt_int2 xcm gate moved from s2p to port k2p\npm_deg = {min(pm1, pm2)}\n"
+            f"pm_int1_deg = {pm1}\npm_int2_deg = {pm2}\nugb_int1_mhz = 7.47\nugb_int2_mhz = 30.9\n")
+
+
+@pytest.mark.parametrize("pm1, pm2", [(67.7, 76.2), (76.2, 67.7)])
+def test_cm_loops_are_listed_with_the_lower_as_the_row(tmp_path, pm1, pm2):
+    cm_run(tmp_path, "tt", cm_output(pm1, pm2))
+    cm_run(tmp_path, "ss_hot", cm_output(64.6, 75.0))
+    values = [Value("pm_cm", "tt", 67.7, "deg", "configured"),
+              Value("pm_cm", "ss_hot", 64.6, "deg", "configured")]
+    table = cm_loop_table(str(tmp_path), values).splitlines()
+    assert table[0].startswith("| corner | int1 margin, deg | int1 crossover, MHz | int2 margin")
+    assert table[2] == f"| tt | {pm1} | 7.47 | {pm2} | 30.9 |"
+    assert table[3] == "| ss_hot | 64.6 | 7.47 | 75 | 30.9 |"
+
+
+def test_cm_loops_that_disagree_with_the_row_fail(tmp_path):
+    cm_run(tmp_path, "tt", cm_output(67.7, 76.2))
+    with pytest.raises(DatasheetError, match="its loops"):
+        cm_loop_table(str(tmp_path), [Value("pm_cm", "tt", 76.2, "deg", "configured")])
+
+
+@pytest.mark.parametrize("text", ["", cm_output(67.7, 76.2).replace("pm_int2_deg", "pm_two"),
+                                  cm_output(67.7, 76.2).replace("= 76.2", "= nan")])
+def test_cm_loops_with_a_figure_missing_fail(tmp_path, text):
+    cm_run(tmp_path, "tt", text)
+    with pytest.raises((DatasheetError, MeasurementError)):
+        cm_loop_table(str(tmp_path), [Value("pm_cm", "tt", 67.7, "deg", "configured")])
+
+
+def test_cm_loops_without_a_run_folder_or_values_fail(tmp_path):
+    with pytest.raises(DatasheetError):
+        cm_loop_table(str(tmp_path), [Value("pm_cm", "tt", 67.7, "deg", "configured")])
+    with pytest.raises(DatasheetError):
+        cm_loop_table(str(tmp_path), [])
+
 
 def test_ports_are_read_with_continuation_lines(tmp_path):
     path = tmp_path / "top.spice"

@@ -256,16 +256,20 @@ path is an lvt device.
 The sign-off corners pair slow process with low supply and fast process with high supply
 and cold. `make crossings` runs each block's shortest bench at the crossings that the
 specification's ranges also allow (`benches/crossings.toml`), outside CI. Every figure
-below is from one such run of this commit's cells (signoff sim, one corner a run; pm_cmfb
-from a run of cmfb_loop alone after its OTAs took the levels' values). ugf, pm_ota, pm_cm
-and dead_state_recovery run the extracted first integrator, the others the schematic.
+below is from one such run (signoff sim, one corner a run; pm_cmfb from a run of cmfb_loop
+alone after its OTAs took the levels' values). pm_cm, for both summing-node loops, and
+dead_state_recovery are from a run of this commit's cells. The other rows are from a run
+of the cells before int2's trim mirror went to 1 um, a change that leaves their benches'
+netlists as they were. ugf, pm_ota, pm_cm and dead_state_recovery run the extracted first
+integrator, the others the schematic.
 
 | row | ss_cold_1v9 | ff_hot_1v7 | ss_cold_rc_low | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|
 | process, vdd, temp | ss, 1.9 V, -20 C | ff, 1.7 V, 85 C | ss, 1.7 V, -20 C | ss, 1.7 V, 85 C | ff, 1.9 V, -20 C |
 | res and cap | high | low | low | low | high |
 | pm_ota, deg | 65.8 | 57.9 | 56.0 | 56.8 | 66.4 |
-| pm_cm, deg | 75.0 | 57.8 | 62.0 | **54.2** | 76.7 |
+| pm_cm, int1's loop, deg | 75.0 | 57.9 | 62.1 | **54.2** | 76.8 |
+| pm_cm, int2's loop, deg | 86.3 | 64.1 | 71.6 | 61.2 | 85.9 |
 | pm_cmfb, deg | 82.2 | 73.8 | 76.0 | 73.4 | 82.9 |
 | pm_vc_buffer, deg | 74.5 | 61.5 | 59.1 | 57.2 | 77.4 |
 | drain_loop_pm, deg | 88.3 | 86.3 | 87.7 | 87.5 | 89.0 |
@@ -273,14 +277,14 @@ and dead_state_recovery run the extracted first integrator, the others the schem
 | dac_settle_tau, ns | 0.30 | 0.17 | 0.27 | 0.24 | 0.16 |
 | ugf, % (dac toggling) | +0.94 | -0.15 | -0.32 | -0.83 | **-18.8** |
 | gm_linearity, % | **3.81** | **4.66** | **5.03** | **2.83** | **5.37** |
-| dead_state_recovery, us | 1.59 | 0.75 | 1.06 | **4.44** | 1.63 |
+| dead_state_recovery, us | 1.59 | 0.75 | 1.06 | **3.72** | 1.63 |
 
 Bold figures miss their limits. Four findings stay open in `signoff/pending`:
 
 - gm_linearity, open at every sign-off corner, reaches 5.37 % at ff_cold_rc_high.
-- pm_cm reads 54.2 degrees at ss_hot_rc_low.
+- pm_cm reads 54.2 degrees at ss_hot_rc_low, on int1's loop.
 - dead_state at ss_hot_rc_low: the loop leaves the stuck state and toggles, but int1's
-  summing-node common mode comes back within 50 mV of vsum only after 4.44 us.
+  summing-node common mode comes back within 50 mV of vsum only after 3.72 us.
 - ugf at ff_cold_rc_high: int1's OTA, with the larger Miller capacitor that pm_ota needs
   at ff_cold once drawn, no longer holds its summing nodes through the dac's current
   steps (design notes, layout). With int2's compensation the same crossing read +0.3 %.
@@ -289,8 +293,7 @@ The pm_cm and dead_state findings came with int1's cm loop at 1.5 times its earl
 (s 3.3 to 5.0), which carries the cascodes' extra 40 uA a side: more loop gain, and more
 base-sink current that follows the bias (design notes, crossings). Before that change pm_cm
 read 66.0 degrees and dead_state 0.84 us there (schematic). pm_cmfb runs int1's OTA with
-its own compensation and int2's with its eight output units; until this commit the bench
-gave both OTAs the default values.
+its own compensation and int2's with its eight output units.
 
 ## Running
 

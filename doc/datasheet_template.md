@@ -60,6 +60,12 @@ flow figures from the routed logic timed at the kit's slow and fast Liberty corn
 Stretch rows gate nothing. A row that is not met carries the reason that the pending list
 gives for it, shortened.
 
+The pm_cm row is the lower margin of the two summing-node common-mode loops, each cut at
+its sense pair's gates in the running condition (dac resting on the references, tuning
+settled). int1's loop is cut in its extracted netlist and int2's in its schematic.
+
+{{cm_loops}}
+
 ## Plots
 
 ![Model output spectrum](datasheet_spectrum.png)
