@@ -25,7 +25,7 @@ the drawn first integrator (`signoff/wt_int1.toml`) ends SIGNOFF PASS.
 
 ## Results
 
-All figures come from the whole sign-off of commit 5cff440 (`.ci/run` on a clean clone,
+All figures come from the whole sign-off of commit 7f3d7ce (`.ci/run` on a clean clone,
 SIGNOFF OPEN); "run" names the bench of `signoff/waitune.toml`. The first integrator is
 drawn, and every bench that instantiates wt_int1 simulates its extracted netlist; the
 view column says which figures come from it. The other figures are from the schematic
@@ -36,16 +36,16 @@ typical and max of every row with its plots.
 | row | limit | worst figure | at | range over corners or samples | run | view | status |
 |---|---|---|---|---|---|---|---|
 | sndr | at least 64 dB | 42.5 dB | ss_cold | 47.9 ff_cold, 51.2 tt, 64.9 ss_hot | model | model | open |
-| model_agreement | at most 0.01 | 0.0039 | ss_hot | 0 to 0.0039 | ones | model against extracted int1 | met |
+| model_agreement | at most 0.01 | 0.0039 | ss_cold | 0 to 0.0039 | ones | model against extracted int1 | met |
 | sine_gain | -0.5 to +0.5 dB | +0.11 dB | tt | | sine | extracted int1 | met |
-| ones_fraction | 0.61 to 0.64 | 0.629 | ss_hot | 0.625 to 0.629 | ones | extracted int1 | met |
-| ones_fraction_neg | 0.36 to 0.39 | 0.371 | tt | 0.371 to 0.375 | ones | extracted int1 | met |
+| ones_fraction | 0.61 to 0.64 | 0.629 | ss_cold | 0.625 to 0.629 | ones | extracted int1 | met |
+| ones_fraction_neg | 0.36 to 0.39 | 0.371 | ss_cold | 0.371 to 0.375 | ones | extracted int1 | met |
 | power | at most 5.4 mW | 5.38 mW | tt | | ones | extracted int1 | met |
 | pm_ota | at least 55 deg | 57.1 deg | ff_cold | 57.1 to 65.8 | ota_loop | extracted int1 (int2 schematic) | met |
-| pm_cm | at least 55 deg | 64.6 deg | ss_hot | 64.6 to 73.7 | cm_loop | extracted int1 | met |
+| pm_cm | at least 55 deg | 64.6 deg | ss_hot, int1's loop | int1's loop 64.6 to 73.8, int2's 74.2 to 85.5 | cm_loop | extracted int1 (int2 schematic) | met |
 | pm_cmfb | at least 55 deg | 76.2 deg | ff_cold | 76.2 to 82.2 | cmfb_loop | schematic | met |
 | pm_vc_buffer | at least 55 deg | 64.4 deg | ff_cold | 64.4 to 73.9 | vc_buffer | schematic | met |
-| startup | at most 50 us | 20.0 us | tt | 3.6 to 20.0 | startup | extracted int1 | met |
+| startup | at most 50 us | 7.4 us | ss_cold | 3.6 to 7.4 | startup | extracted int1 | met |
 | ugf | -4 to +4 % | +0.93 % | ss_cold | -0.91 to +0.93, dac toggling | ugf | extracted int1 | met |
 | ugf_mismatch | -4 to +4 % | +2.05 % | ff_cold sample 1 | -1.33 to +2.05 (16 samples) | ugf | extracted int1 | met |
 | gm_linearity | at most 0.5 % | 4.65 % | ff_cold | 1.98 to 4.65, dac idle | gm_lin | schematic | open |
@@ -62,8 +62,8 @@ typical and max of every row with its plots.
 | dead_state_recovery (project row) | at most 3 us | 1.75 us | ff_cold | 1.19 at ss_cold | dead_state | extracted int1 | met |
 | comparator_k0 (project row) | 0.144 to 0.176 V | 0.147 V | ss_hot | 0.147 to 0.171 | comparator | schematic | met |
 | selftest_count (project row) | 0 | 0 | | every corner | ones | gates replayed from extracted-int1 runs | met |
-| model_swing_ones (project row) | at most 10 % | 10.3 % | ss_cold | 4.0 to 10.3 | ones | model against extracted int1 | open |
-| model_swing_sine (project row) | at most 10 % | 3.1 % | tt | | sine | model against extracted int1 | met |
+| model_swing_ones (project row) | at most 10 % | 12.1 % | ss_cold | 6.0 to 12.1 | ones | model against extracted int1 | open |
+| model_swing_sine (project row) | at most 10 % | 6.7 % | tt | | sine | model against extracted int1 | met |
 
 The drawn block's own configuration, `signoff/wt_int1.toml`, ended SIGNOFF PASS in the
 same run: DRC and LVS clean, 139,850 um2 (row area, at most 150,000), and 232 fF of wiring
@@ -314,47 +314,49 @@ when no Python at hand has it, and Icarus from Debian's packages when it is miss
 | `make vth`, `make plot`, `make layout-plot` | the headroom thresholds; doc/sine_tt.png from the last sign-off; doc/wt_int1.png from the GDS |
 | `make datasheet` | doc/datasheet.md and its plots (scripts/datasheet.py, prose in doc/datasheet_template.md) from the whole sign-off in build/signoff/waitune, or from `SIGNOFF_RUN=folder` |
 
-`.ci/run` (so `make test`) ran on a clean clone of commit 5cff440 with an empty HOME, on a
-quiet machine with eight cores: 41.9 min of wall time and 155.3 CPU-minutes (user 9252 s,
-system 67 s, /usr/bin/time), exit 0, SIGNOFF PASS for wt_int1 and SIGNOFF OPEN for the
+`.ci/run` (so `make test`) ran on a clean clone of commit 7f3d7ce with an empty HOME, on a
+quiet machine with eight cores: 59.6 min of wall time and 222.7 CPU-minutes (user 13283 s,
+system 81 s, /usr/bin/time), exit 0, SIGNOFF PASS for wt_int1 and SIGNOFF OPEN for the
 modulator. That is over the sign-off's budget of 150 CPU-minutes (listed in
-`signoff/pending`); on a 2-core machine the same work takes about 80 minutes. The
-sign-off runs at most four simulations at a time. The commits after 5cff440 change the README,
-the design notes (restored from a text replacement that had filled them with repeated
-lines), `signoff/pending` and the generated datasheet, and make the datasheet generator
-name the run folder's own checkout as its commit (with a test); pytest passes on them,
-and the whole CI was not run again. The sign-off
-of e3b5975, before the model, the logic and the flow, took 31.8 min and 123.8
-CPU-minutes.
+`signoff/pending`); on a 2-core machine the same work would take about 115 minutes, close
+to CI's 120-minute cut. The sign-off runs at most four simulations at a time. The sign-off
+of 5cff440 took 41.9 min and 155.3 CPU-minutes on the same kind of machine. Every bench
+cost more a run in this one, the unchanged ones too (gm_lin 1.41 against 1.00, ugf 2.14
+against 1.44 CPU-minutes), and a single gm_lin run at tt, alone on the machine, took 82 s
+of CPU against 52 s before (design notes, simulation cost), so most of the rise is the
+machine. The cm_loop bench, which now runs int2 whole and without KLU, costs about 2
+CPU-minutes more over its four runs. The commits after 7f3d7ce change the README, the
+datasheet and `signoff/pending` only.
 
-CPU time of each bench in the sign-off of 5cff440, from the start and end of each run's
+CPU time of each bench in the sign-off of 7f3d7ce, from the start and end of each run's
 files (signoff runs one ngspice per run, on one thread; a post script's block runs and
 model runs are part of its bench):
 
 | bench | runs | CPU-minutes a run | CPU-minutes |
 |---|---|---|---|
-| gm_lin | 36 | 1.00 | 36.0 |
-| ones (with its model comparison) | 4 | 7.45 | 29.8 |
-| ugf | 20 | 1.44 | 28.8 |
-| startup | 4 | 5.65 | 22.6 |
-| sine (with its model comparison) | 1 | 6.92 | 6.9 |
-| model | 4 | 1.21 | 4.8 |
-| tune_loop | 4 | 1.11 | 4.4 |
-| dead_state | 2 | 1.64 | 3.3 |
-| ota_loop | 4 | 0.65 | 2.6 |
-| noise, drain_loop, cm_loop | 4 each | 0.56 to 0.60 | 7.1 |
-| dac_settle | 4 | 0.39 | 1.5 |
-| flow | 1 | 1.36 | 1.4 |
-| comparator | 4 | 0.30 | 1.2 |
+| gm_lin | 36 | 1.41 | 50.9 |
+| ugf | 20 | 2.14 | 42.8 |
+| ones (with its model comparison) | 4 | 9.25 | 37.0 |
+| startup | 4 | 8.82 | 35.3 |
+| sine (with its model comparison) | 1 | 8.76 | 8.8 |
+| model | 4 | 1.96 | 7.8 |
+| tune_loop | 4 | 1.51 | 6.0 |
+| cm_loop | 4 | 1.44 | 5.8 |
+| ota_loop | 4 | 1.19 | 4.8 |
+| noise | 4 | 1.05 | 4.2 |
+| dead_state | 2 | 1.87 | 3.7 |
+| drain_loop | 4 | 0.82 | 3.3 |
+| dac_settle | 4 | 0.49 | 2.0 |
+| comparator | 4 | 0.46 | 1.8 |
+| flow | 1 | 1.51 | 1.5 |
 | logic_bench, logic_reset, cmfb_loop, vc_buffer | | under 0.05 | under 0.1 |
 
-The same unchanged benches cost 14 % more a run than in the sign-off of e3b5975 (design
-notes, simulation cost). The planted faults (190 s of wall time), wt_int1's
-configuration, synthesis, the layout and the tests take the rest. `make` (ones and sine
-at tt) was not rerun outside CI since commit 459cd91.
+The planted faults (235 s of wall time), wt_int1's configuration, synthesis, the layout
+and the tests take the rest. `make` (ones and sine at tt) was not rerun outside CI since
+commit 459cd91.
 
 ## Open items
 
 `signoff/pending` lists every row not met yet with its best figure, every crossing
-finding, the sign-off's CPU budget and the start-up figure at the end of its record.
+finding and the sign-off's CPU budget.
 Every row, cell and planted fault of the specification is built. CI prints the list.
